@@ -1,0 +1,71 @@
+tispor thresholds
+.include spice/tispor.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* fast to 1.62 v, 1 mv/ms across every threshold the window allows, fast from 1.18 to 1.0 v and back
+.param vtop=1.62 vlow=1.18 vend=1.70 slope=1
+.param t1=400u t2={t1+20u} t3={t2+(vtop-vlow)/slope} t4={t3+20u} t5={t4+20u} t6={t5+(vend-vlow)/slope}
+.csparam t2={t2}
+.csparam t4={t4}
+.csparam tstop={t6+40u}
+Vsup sup 0 pwl(0 0 100u {vdd} {t1} {vdd} {t2} {vtop} {t3} {vlow} {t4} 1.0 {t5} {vlow} {t6} {vend} {t6+20u} {vdd})
+Rsup sup vdd 10
+Vpd pd_src 0 0
+Rpd pd_src pd 1k
+
+Xdut vdd 0 pd nrst bod ready tispor
+
+Eload vload 0 vdd 0 1
+Cl_nrst nrst 0 50f
+Cl_bod bod 0 50f
+Cl_ready ready 0 50f
+Xl_nrst nrst 0 0 vload vload nrst_load sky130_fd_sc_hd__inv_1
+Xl_bod bod 0 0 vload vload bod_load sky130_fd_sc_hd__inv_1
+Xl_ready ready 0 0 vload vload ready_load sky130_fd_sc_hd__inv_1
+
+.control
+save v(vdd) v(nrst) v(ready) v(xdut.vsense) v(xdut.vref) v(xdut.xcomp.tail) @m.xdut.xsense.xm3.msky130_fd_pr__pfet_01v8[id]
+tran 1u $&tstop 0 500u
+let vhalf = 0.5*v(vdd)
+let gap = v(nrst) - vhalf
+
+* thresholds at nrst crossing half of vdd, after power-up
+let tf = 1e99
+let tr = 1e99
+meas tran tf when gap=0 fall=1 from=$&t2
+meas tran tr when gap=0 rise=1 from=$&t4
+if tf < 1e98
+  meas tran vfall find v(vdd) at=$&tf
+  echo "vfall_v = $&vfall"
+end
+if tr < 1e98
+  meas tran vrise find v(vdd) at=$&tr
+  echo "vrise_v = $&vrise"
+end
+if tf < 1e98
+  if tr < 1e98
+    let hyst = (vrise - vfall)*1e3
+    echo "hyst_mv = $&hyst"
+  end
+end
+
+* comparator and tap at the falling trip
+if tf < 1e98
+  let vin = (v(xdut.vsense) - v(xdut.vref))*1e3
+  meas tran cmp_input find vin at=$&tf
+  echo "cmp_input_mv = $&cmp_input"
+  let vsd = v(vdd) - v(xdut.xcomp.tail)
+  meas tran tail_vsd find vsd at=$&tf
+  echo "tail_vsd_v = $&tail_vsd"
+  let tap = v(xdut.vsense)/v(vdd)
+  meas tran ratio find tap at=$&tf
+  echo "tap_ratio = $&ratio"
+  let istack = abs(@m.xdut.xsense.xm3.msky130_fd_pr__pfet_01v8[id])
+  let icap = @c.xdut.xsense.xc3.c1[capacitance]*abs(deriv(v(xdut.vsense)))
+  meas tran istack_trip find istack at=$&tf
+  meas tran icap_trip find icap at=$&tf
+  let cap_share = icap_trip/istack_trip
+  echo "tap_cap_share = $&cap_share"
+end
+.endc
+.end

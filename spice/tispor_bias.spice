@@ -1,0 +1,124 @@
+.subckt tispor_bias VDD VSS PD VBP VBN RUN
+
+* pmos mirror
+Xmirror_diode VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ reference unit, 100 um2 for matching and for its gate to well capacitance
+Xmirror_out VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ reference unit, 1:1 with the diode
+
+* ratio pair, 3x3 centroid around pair_c
+Xpair_c VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, weak inversion at 10 na
+Xpair_nw VBP VBN pair_source VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, eight give the 1:8 ratio
+Xpair_n VBP VBN pair_source VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, eight give the 1:8 ratio
+Xpair_ne VBP VBN pair_source VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, eight give the 1:8 ratio
+Xpair_w VBP VBN pair_source VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, eight give the 1:8 ratio
+Xpair_e VBP VBN pair_source VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, eight give the 1:8 ratio
+Xpair_sw VBP VBN pair_source VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, eight give the 1:8 ratio
+Xpair_s VBP VBN pair_source VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, eight give the 1:8 ratio
+Xpair_se VBP VBN pair_source VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, eight give the 1:8 ratio
+
+* degeneration, 30 x 30 um
+Xres_01 pair_source res_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30 $ 900 um in total gives 10 na at tt
+Xres_02 res_1 res_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_03 res_2 res_3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_04 res_3 res_4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_05 res_4 res_5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_06 res_5 res_6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_07 res_6 res_7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_08 res_7 res_8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_09 res_8 res_9 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_10 res_9 res_10 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_11 res_10 res_11 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_12 res_11 res_12 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_13 res_12 res_13 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_14 res_13 res_14 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_15 res_14 res_15 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_16 res_15 res_16 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_17 res_16 res_17 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_18 res_17 res_18 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_19 res_18 res_19 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_20 res_19 res_20 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_21 res_20 res_21 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_22 res_21 res_22 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_23 res_22 res_23 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_24 res_23 res_24 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_25 res_24 res_25 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_26 res_25 res_26 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_27 res_26 res_27 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_28 res_27 res_28 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_29 res_28 res_29 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xres_30 res_29 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+
+* power-down
+Xpd_inv_p pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low leakage
+Xpd_inv_n pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low leakage
+Xpd_vbp VBP pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, leaks picoamps into vbp when open
+Xpd_vbn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low leakage
+Xpd_sense sense PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low leakage
+
+* start-up kick, on while sense is low
+* The kick sinks into a diode rather than VSS. On a low supply this keeps vbp from being
+* dragged so far that vbn rises and the detector cascode runs out of headroom.
+Xkick_switch VBP kick kick_clamp VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long gate limits the kick to a few ua
+Xkick_clamp kick_clamp kick_clamp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, holds vbp above about 0.5 v
+Xkick_nor_pa kick_stack PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xkick_nor_pb kick running kick_stack VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xkick_nor_na kick PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xkick_nor_nb kick running VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* run detector
+* Both sides of the comparison are taken from vbn, so a vbn that still lags a kicked
+* vbp reads as too little current. Half the unit current is weighed against one nmos
+* unit over its own copy of the resistor, so sense rises above about 0.7 i0 and falls
+* below about 0.47 i0. The cascode on vbn starves the comparison at low vdd.
+Xsense_ref_1 sense_gate VBN sense_ref_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, four in series carry about a quarter
+Xsense_ref_2 sense_ref_1 VBN sense_ref_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, four in series carry about a quarter
+Xsense_ref_3 sense_ref_2 VBN sense_ref_3 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, four in series carry about a quarter
+Xsense_ref_4 sense_ref_3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, four in series carry about a quarter
+Xsense_diode sense_gate sense_gate VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ w 7 trims the mirror gain, rising trip near 0.7 i0
+Xsense_mirror sense_top sense_gate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 1.4 times the diode, about half of i0
+Xsense_hyst sense_hyst sense_gate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a sixth of the mirror, sets the falling trip
+Xsense_switch sense_top sense_inv sense_hyst VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xsense_cascode sense VBN sense_top VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ w/l 2 sets the supply where run falls
+Xsense_pair sense VBN sense_source VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, matched to the ratio pair
+Xsense_res_01 sense_source sense_res_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30 $ same segments as the loop resistor
+Xsense_res_02 sense_res_1 sense_res_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_03 sense_res_2 sense_res_3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_04 sense_res_3 sense_res_4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_05 sense_res_4 sense_res_5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_06 sense_res_5 sense_res_6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_07 sense_res_6 sense_res_7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_08 sense_res_7 sense_res_8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_09 sense_res_8 sense_res_9 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_10 sense_res_9 sense_res_10 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_11 sense_res_10 sense_res_11 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_12 sense_res_11 sense_res_12 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_13 sense_res_12 sense_res_13 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_14 sense_res_13 sense_res_14 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_15 sense_res_14 sense_res_15 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_16 sense_res_15 sense_res_16 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_17 sense_res_16 sense_res_17 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_18 sense_res_17 sense_res_18 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_19 sense_res_18 sense_res_19 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_20 sense_res_19 sense_res_20 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_21 sense_res_20 sense_res_21 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_22 sense_res_21 sense_res_22 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_23 sense_res_22 sense_res_23 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_24 sense_res_23 sense_res_24 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_25 sense_res_24 sense_res_25 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_26 sense_res_25 sense_res_26 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_27 sense_res_26 sense_res_27 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_28 sense_res_27 sense_res_28 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_29 sense_res_28 sense_res_29 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_30 sense_res_29 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_cap sense VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ outweighs the inverter gate, keeps sense low on a fast vdd ramp
+
+* run output
+Xsense_inv_p sense_inv sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xsense_inv_n sense_inv sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, keeps sense_inv high at low vdd
+Xrunning_inv_p running sense_inv VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xrunning_inv_n running sense_inv VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xrun_nor_pa run_stack PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, run stays low before vdd is valid
+Xrun_nor_pb RUN sense_inv run_stack VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, run stays low before vdd is valid
+Xrun_nor_na RUN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum, drives a few gates
+Xrun_nor_nb RUN sense_inv VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum, drives a few gates
+
+.ends tispor_bias

@@ -1,0 +1,25 @@
+.subckt tispor_sense VDD VSS PD VSENSE
+
+* header, off in power-down
+XMH top PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong enough for pa stack, small well
+
+* power-down discharge, so every wake-up starts the divider from zero
+XMD1 top PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, leakage only in operation
+XMD2 mid PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, leakage only in operation
+XMD3 VSENSE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, leakage only in operation
+
+* divider stack, each device in its own n-well tied to its source
+XM1 mid mid top top sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ w/l 10 carries picoamps at the trip, under 1 na at 1.8 v
+XM2 VSENSE VSENSE mid mid sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal to xm1 for a ratio of three
+XM3 VSS VSS VSENSE VSENSE sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal to xm1 for a ratio of three
+
+* capacitive divider matched to the stack
+XC1 top mid sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ c3 plus twice the mid well plus the tap load
+XC2 mid VSENSE sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ c3 plus the tap load
+XC3 VSENSE VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 30 times one n-well
+
+* n-well to substrate, estimated until extraction
+Cwell_mid mid VSS 12f
+Cwell_tap VSENSE VSS 12f
+
+.ends tispor_sense
