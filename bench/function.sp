@@ -49,6 +49,9 @@ let k = 0
 while k < length(want)
   let ta = from_us[k]*1u
   let tb = to_us[k]*1u
+  let which = output[k]
+  let ua = from_us[k]
+  let ub = to_us[k]
   if output[k] = 0
     let probe = nrst_share
   end
@@ -63,18 +66,18 @@ while k < length(want)
     meas tran level min probe from=$&ta to=$&tb
     if level < 0.9
       let errors = errors + 1
-      echo "miss: output $&output[k] below 90% in $&from_us[k] to $&to_us[k] us"
+      echo "miss: output $&which below 90% in $&ua to $&ub us"
     end
   else
     meas tran level max probe from=$&ta to=$&tb
     if level > 0.1
       let errors = errors + 1
-      echo "miss: output $&output[k] above 10% in $&from_us[k] to $&to_us[k] us"
+      echo "miss: output $&which above 10% in $&ua to $&ub us"
     end
   end
   if level > 1e98
     let errors = errors + 1
-    echo "miss: output $&output[k] not measured in $&from_us[k] to $&to_us[k] us"
+    echo "miss: output $&which not measured in $&ua to $&ub us"
   end
   let k = k + 1
 end
@@ -88,9 +91,10 @@ while k < length(dip)
   let tr = 1e99
   meas tran tn when v(nrst)=vhalf rise=1 from=$&tb
   meas tran tr when v(ready)=vhalf rise=1 from=$&tb
+  let ud = dip[k]
   if tn < tr
     let errors = errors + 1
-    echo "miss: nrst before ready after the dip at $&dip[k] us"
+    echo "miss: nrst before ready after the dip at $&ud us"
   end
   let k = k + 1
 end

@@ -55,10 +55,19 @@ Xpd_vbn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 Xpd_sense sense PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low leakage
 
 * start-up kick, on while sense is low
-* The kick sinks into a diode rather than VSS. On a low supply this keeps vbp from being
-* dragged so far that vbn rises and the detector cascode runs out of headroom.
-Xkick_switch VBP kick kick_clamp VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long gate limits the kick to a few ua
-Xkick_clamp kick_clamp kick_clamp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, holds vbp above about 0.5 v
+* The kick pre-positions both loop nodes instead of pulling them to a rail. While it is on,
+* a wide replica diode sits on each node, so vbp and vbn stop near the level of about twice
+* the unit current however late the run detector answers, and the loop starts without overshoot.
+Xkick_switch0 VBP kick kick_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long pair, about 0.7 ua of kick at 1.8 v
+Xkick_switch1 kick_s1 kick kick_clamp VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ second segment, bins end at l = 20.2 um
+Xkick_clamp kick_clamp kick_clamp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, keeps vbp above about 0.5 v on a low supply
+Xkick_replica kick_rep VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=1 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48 $ w/l 60, fifteen mirror units, takes the kick at about 2 i0 per unit
+Xkick_rep_switch VBP kick kick_rep VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vbp up to vdd - vt
+Xkick_inv_p kick_b kick VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xkick_inv_n kick_b kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xkick_vbn VBN kick_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 0.5 ua into vbn, w 0.5 because w 0.42 stops the ss model
+Xkick_vbn_replica kick_vbn_rep VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=4.35 as=5.8 pd=36 ps=48 $ w/l 25, holds vbn near the level of 2 i0 in one unit
+Xkick_vbn_switch VBN kick kick_vbn_rep VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum resistance for the replica
 Xkick_nor_pa kick_stack PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xkick_nor_pb kick running kick_stack VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xkick_nor_na kick PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -68,7 +77,7 @@ Xkick_nor_nb kick running VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218
 * Both sides of the comparison are taken from vbn, so a vbn that still lags a kicked
 * vbp reads as too little current. Half the unit current is weighed against one nmos
 * unit over its own copy of the resistor, so sense rises above about 0.7 i0 and falls
-* below about 0.47 i0. The cascode on vbn starves the comparison at low vdd.
+* below about 0.47 i0. A starved loop therefore drops run, whatever vdd is.
 Xsense_ref_1 sense_gate VBN sense_ref_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, four in series carry about a quarter
 Xsense_ref_2 sense_ref_1 VBN sense_ref_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, four in series carry about a quarter
 Xsense_ref_3 sense_ref_2 VBN sense_ref_3 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, four in series carry about a quarter
@@ -77,7 +86,7 @@ Xsense_diode sense_gate sense_gate VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=5 ad=2.
 Xsense_mirror sense_top sense_gate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 1.4 times the diode, about half of i0
 Xsense_hyst sense_hyst sense_gate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a sixth of the mirror, sets the falling trip
 Xsense_switch sense_top sense_inv sense_hyst VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Xsense_cascode sense VBN sense_top VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ w/l 2 sets the supply where run falls
+Xsense_cascode sense VSS sense_top VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate at vss, so the detector works down to about 1 v
 Xsense_pair sense VBN sense_source VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, matched to the ratio pair
 Xsense_res_01 sense_source sense_res_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30 $ same segments as the loop resistor
 Xsense_res_02 sense_res_1 sense_res_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
