@@ -32,9 +32,13 @@ let vhalf = 0.5*v(vdd)
 let gap = v(nrst) - vhalf
 let share = 100*v(nrst)/max(v(vdd), 0.1)
 
-* rising threshold on the slow rise
+* rising threshold on the slow rise, counted from 0.8 v like the reset window
+let tslow = 1e99
 let trise = 1e99
-meas tran trise when gap=0 rise=1 from=0 to=$&t2
+meas tran tslow when v(vdd)=0.8 rise=1
+if tslow < 1e98
+  meas tran trise when gap=0 rise=1 from=$&tslow to=$&t2
+end
 if trise < 1e98
   meas tran vrise_slow find v(vdd) at=$&trise
   echo "vrise_slow_v = $&vrise_slow"

@@ -14,9 +14,9 @@ XM2 VSENSE VSENSE mid mid sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=1
 XM3 VSS VSS VSENSE VSENSE sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal to xm1 for a ratio of three
 
 * capacitive divider matched to the stack
-XC1 top mid sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ c3 plus twice the mid well plus the tap load
-XC2 mid VSENSE sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ c3 plus the tap load
-XC3 VSENSE VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 30 times one n-well
+XC1 top mid sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 $ c3 plus twice the mid well plus the tap load
+XC2 mid VSENSE sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ c3 plus the tap load
+XC3 VSENSE VSS sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6 $ about 0.95 pf, holds the charge that the comparator injects at its start to about 16 mv
 
 * n-well to substrate, estimated until extraction
 Cwell_mid mid VSS 12f
