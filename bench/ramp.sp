@@ -2,6 +2,9 @@ tispor supply ramps
 .include spice/tispor.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* tighter tolerance for the latches, which flip in the simulator on long steps otherwise
+.options reltol=1e-4
+
 * slow rise for the rising threshold, then 0 to vdd and back in tramp
 .param tramp=10u
 .param t1=3m t2={t1+100u} t3={t2+10u} t4={t3+200u} t5={t4+tramp} t6={t5+400u} t7={t6+tramp}

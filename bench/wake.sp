@@ -2,6 +2,9 @@ tispor wake-up
 .include spice/tispor.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* tighter tolerance for the latches, which flip in the simulator on long steps otherwise
+.options reltol=1e-4
+
 * power-up in power-down, wake at 200 us, a 100 us power-down at 500 us
 Vsup sup 0 pwl(0 0 100u {vdd})
 Rsup sup vdd 10
