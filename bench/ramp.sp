@@ -81,6 +81,14 @@ if t90 < 1e98
   end
 end
 
+* release after ready, which on a fast ramp must follow at once
+if tready < 1e98
+  if trel < 1e98
+    let release_lag_us = (trel - tready)*1e6
+    echo "release_lag_us = $&release_lag_us"
+  end
+end
+
 * reset held on the falling ramp, from 1.2 v to 0.8 v
 let tc = 1e99
 let td = 1e99
