@@ -2,8 +2,8 @@ tispor function
 .include spice/tispor.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* tighter tolerance for the latches, which flip in the simulator on long steps otherwise
-.options reltol=1e-4
+* tighter tolerance and pivoting for the latches, which flip in the simulator otherwise
+.options reltol=1e-4 gmin=1e-14 pivrel=1e-2
 
 * power-up, power-down pulse, droop to 1.15 v, droop to 0.9 v returning to 1.18 v,
 * dips to 0.5 v on 10 us, 100 us and 1 ms ramps, droops to 1.25 v and 1.15 v in power-down

@@ -2,13 +2,17 @@ tispor thresholds
 .include spice/tispor.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* fast to 1.62 v, 1 mv/ms across every threshold the window allows, fast from 1.18 to 1.0 v and back
+* the stack carries 1 to 2 pa at the trip at ss_cold, so the current tolerance sits well below it.
+* tighter voltage tolerance and pivoting, because long runs otherwise settled in false states
+.options abstol=1e-15 vntol=1e-7 gmin=1e-14 pivrel=1e-2
+
+* fast to 1.62 v, then 1 mv/ms down to 1.18 v and up to 1.70 v, across every threshold the window allows
 .param vtop=1.62 vlow=1.18 vend=1.70 slope=1
-.param t1=400u t2={t1+20u} t3={t2+(vtop-vlow)/slope} t4={t3+20u} t5={t4+20u} t6={t5+(vend-vlow)/slope}
+.param t1=400u t2={t1+20u} t3={t2+(vtop-vlow)/slope} t4={t3+20u} t5={t4+(vend-vlow)/slope}
 .csparam t2={t2}
 .csparam t4={t4}
-.csparam tstop={t6+40u}
-Vsup sup 0 pwl(0 0 100u {vdd} {t1} {vdd} {t2} {vtop} {t3} {vlow} {t4} 1.0 {t5} {vlow} {t6} {vend} {t6+20u} {vdd})
+.csparam tstop={t5+40u}
+Vsup sup 0 pwl(0 0 100u {vdd} {t1} {vdd} {t2} {vtop} {t3} {vlow} {t4} {vlow} {t5} {vend} {t5+20u} {vdd})
 Rsup sup vdd 10
 Vpd pd_src 0 0
 Rpd pd_src pd 1k
@@ -60,10 +64,12 @@ if tf < 1e98
   let tap = v(xdut.vsense)/v(vdd)
   meas tran ratio find tap at=$&tf
   echo "tap_ratio = $&ratio"
+* taken 2 ms ahead of the trip, before the comparator's switching kicks the tap
   let istack = abs(@m.xdut.xsense.xm3.msky130_fd_pr__pfet_01v8[id])
   let icap = @c.xdut.xsense.xc3.c1[capacitance]*abs(deriv(v(xdut.vsense)))
-  meas tran istack_trip find istack at=$&tf
-  meas tran icap_trip find icap at=$&tf
+  let tcheck = tf - 2e-3
+  meas tran istack_trip find istack at=$&tcheck
+  meas tran icap_trip find icap at=$&tcheck
   let cap_share = icap_trip/istack_trip
   echo "tap_cap_share = $&cap_share"
 end

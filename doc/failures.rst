@@ -1,9 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while the circuit was brought up on the schematic at the typical
-corner, with its cause and the fix that was built. Figures come from the named bench on the
-schematic.
+Each entry is a failure met while the circuit was brought up on the schematic, with its cause
+and the fix that was built. Figures come from the named bench on the schematic.
 
 Reference overshoot at wake-up
 ------------------------------
@@ -33,23 +32,55 @@ RUN never rose at tt and READY stayed low.
 loop needs VBP near 0.33 V, so the kick could not bring the loop into its operating region, and the
 detector cascode, whose gate was on VBN, needed about 1.3 V of supply.
 
-**Fix.** The kick now sinks into VSS through four long segments, the replica diode limits VBP
+**Fix.** The kick now sinks into VSS through eight 0.5/20 segments in series, the replica diode limits VBP
 instead, and the detector cascode gate is tied to VSS. At ss_cold, READY now rises 151 us after PD
 falls at 1.15 V.
+
+VBN overshoot at the end of the kick
+------------------------------------
+
+**Failure.** In mismatch sample 9 of the thresholds bench at ff_hot, the reference never settled.
+VBN jumped from 0.45 V to 1.45 V at the end of the kick, stayed near VDD, and VREF stayed near 0 V
+for the whole run, so nRST never crossed half of VDD.
+
+**Cause.** The NMOS replica on VBN and the PMOS feed into VBN opened together from the slow kick
+edge. The replica switch, whose gate is the kick node itself, opened first, and for a few hundred
+nanoseconds the feed of ten mirror units charged VBN alone. VBN then did not come back, although
+the diode unit should sink microamps at that gate voltage. A tt sample in the same state showed
+why in the simulation: the model reported 100 uA of drain current in the diode unit while the whole
+macro drew 9 uA from VDD. What cancels that current inside the model was not found.
+
+**Fix.** The replica switch is driven from a second inverter after kick_b, so it opens one gate
+after the feed has closed. The same sample now settles with VBN at 0.385 V.
 
 Latch flips in the simulator
 ----------------------------
 
-**Failure.** In the wake and function benches, the BOD latch and the reset latch changed state
-while their enables were closed, for example BOD high for 120 ns at 207.6 us in the wake bench.
-Whether a flip happened depended on the maximum time step.
+**Failure.** In the wake, function and thresholds benches, the BOD latch and the reset latch
+changed state while their enables were closed, for example BOD high for 120 ns at 207.6 us in the
+wake bench, and nRST high at 0.94 V during the 1 ms dip of the function bench at tt while READY was
+low. In a dump of every node, the latch went from one rail to the other within a single time step
+of 22 ns while all of its inputs stayed steady. Some long thresholds runs also ended in states that
+no circuit can hold, such as VBP 0.45 V above VDD with the reference dead, or VBN jumping from
+0.45 V to 1.27 V within one step just after the falling trip (ss_cold sample 10).
 
-**Cause.** A numerical fault. With the default truncation-error tolerance, ngspice took steps
-across the start of the gain stage that converged on the other state of a latch. With
-reltol=1e-4 and trtol=1 the same latches hold, and BOD stays below 0.001 % of VDD.
+**Cause.** Numerical, and most likely in the matrix solution. With gmin at 1e-15 S, nodes that
+carry picoamps give matrix entries far below the default pivot thresholds, and the solution at a
+step could land on the other state of a latch. Which runs failed changed with every tolerance
+tried. A stricter relative pivot threshold cured most cases, which supports this cause without
+proving it.
 
-**Fix.** The simulation options in signoff/tispor.toml carry reltol=1e-4 and trtol=1. This
-costs CPU time, which the README records.
+**Fix.** The options in signoff/tispor.toml, for every bench, are gmin=1e-15 and trtol=1. The
+wake, ramp and powerup benches add reltol=1e-4. The function bench adds reltol=1e-4, gmin=1e-14
+(the sense stack still carries more than 100 times the gmin current at its trip) and pivrel=1e-2.
+The thresholds bench adds abstol=1e-15, vntol=1e-7, gmin=1e-14 and pivrel=1e-2, but not reltol=1e-4,
+because under the ngbehavior=hsa setting that signoff writes into each run's .spiceinit,
+reltol=1e-4 made one thresholds run take more than 8 minutes against about 15 s. gmin=1e-14 with
+pivrel=1e-2 was also tried for every bench. It cured the function dip at tt and most failing
+thresholds samples, but the supply bench at ff_hot then read 20 uA with READY crossing at 0.1 ns
+and the wake bench at ss_cold showed a full BOD pulse, so those options stay where they helped.
+The thresholds samples that still fail are on the pending list. The README records the CPU time
+of each bench.
 
 Supply-sense charge from the comparator start
 ---------------------------------------------
@@ -94,6 +125,42 @@ The function bench printed its misses through ``$&output[k]``, which ngspice can
 miss lines were lost although the error count was right. The vector elements are now copied to
 scalars first.
 
+The thresholds bench first dipped from 1.18 V to 1.0 V between its falling and rising sweeps. At
+ss_cold the dip reaches the coarse level, so the macro restarts at 1.18 V on the slow rise. In that
+0.9 s run the reset latch changed state in the simulator during the restart in up to four of the 31
+runs of a corner (nRST high at 1.18 V while READY was low and every latch input steady), and one
+ff_hot sample stopped with a time step too small. The same seeds on a 1 ms deck with the same restart
+showed no flip at maximum steps of 10 us and 1 us. With the default current and voltage tolerances
+one tt sample settled with VBN near VDD and 9 uA of supply current. The bench now sets abstol=1e-15
+(the stack carries 1 to 2 pA at the trip at ss_cold) and vntol=1e-7, and turns at 1.18 V. The
+restart from a droop below the coarse level stays covered by the function bench's droop to 0.9 V
+with return to 1.18 V.
+
+The thresholds bench took the capacitor and stack currents at the falling trip itself, where the
+comparator's switching kicks the tap, and read the capacitor current as 2 to 21 times the stack
+current. It now takes both 2 ms ahead of the trip, where the ratio is 0.025 at tt and 0.21 at
+ss_cold.
+
 The ramp bench looked for the slow-rise threshold from time zero and could find a crossing of
 nRST and VDD/2 below 0.8 V, where neither means anything. It now looks from the time VDD reaches
 0.8 V, the start of the reset window.
+
+Fast supply fall asserts nRST late
+----------------------------------
+
+**Failure.** On the 10 us fall of the ramp bench at tt, nRST asserted at 1.00 V against the
+1.39 V static falling threshold. nRST stays high into the falling window that starts at 1.20 V,
+so the highest nRST in the window is about 101 % of VDD against the 10 % that reset_hold allows
+(figure ramp.nrst_low_pct).
+
+**Cause.** At 60 mV/us the comparator needs about 1 us of overdrive build-up before its output
+crosses, and VREF, held by the loop's gate capacitances, follows VDD down for part of the fall.
+
+**Attempts.** (1) 2 pF from VBP to VDD: VREF at VDD = 1.44 V moved from 0.426 V to 0.430 V, no
+change in the crossing; removed. (2) 1 pF MIM from VREF to VSS: assertion moved from 1.00 V to
+1.13 V; kept. (3) A diode in the gain-stage source to cut its swing: the gain output low level rose
+to 0.5 V and the Schmitt action was lost; removed. (4) Two stacked NMOS diodes clamping the
+comparator output: no visible change; removed.
+
+**Status.** reset_hold stays on the pending list with its best figure. A faster comparator at the
+same current, or a fall detector that needs no reference, comes with the next design pass.
