@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before any design work, and a second review of the plan added three cases
 (R1 to R3). The table keeps each finding with its failing case, its severity, the fix as built and
-the test or run that covers it. Results come from ``signoff sim`` runs of the named bench on the
-schematic (estimated wire loads, junction areas) at tt, ss_cold and ff_hot, unless the entry says
-otherwise. "Run later" names the step of the project that brings the run.
+the test or run that covers it. Results come from the named bench on the schematic (estimated
+wire loads, junction areas) at tt, ss_cold and ff_hot, as ``signoff run`` judges them, unless the
+entry says otherwise. "Run later" names the step of the project that brings the run.
 
 .. list-table::
    :header-rows: 1
@@ -106,17 +106,18 @@ otherwise. "Run later" names the step of the project that brings the run.
      - The threshold-spread table missed several terms and exceeded the window.
      - serious
      - Mirror devices of 100 um2, VREF device W of 1 um, pair and stack sized from kit sweeps.
-     - falling_threshold_mismatch and rising_threshold_mismatch, 30 fixed seeds at each corner:
-       falling threshold 1.265 to 1.496 V and rising threshold at most 1.566 V over the 85 runs
-       with a figure. Five runs end without a figure in a state that the simulator reaches in one
-       step, so both rows stay on the pending list.
+     - falling_threshold_mismatch and rising_threshold_mismatch, 30 fixed seeds at tt in signoff
+       run and at ss_cold and ff_hot in signoff sim: falling threshold 1.265 to 1.496 V and
+       rising threshold at most 1.566 V over the 85 runs with a figure. Five runs (two at tt) end
+       without a figure in a state that the simulator reaches in one step, so both rows stay on
+       the pending list.
    * - B4
      - The CI time does not fit two cores.
      - serious
      - Thresholds ramp fast to 1.62 V and at 1 mV/ms across the window. CPU time recorded.
      - CPU time of each bench at each corner in the README. function (87 to 107 s), ramp (31 to
        40 s for each ramp time) and the mean of the thresholds mismatch runs (36 to 61 s) exceed
-       30 s of one core. Missed, recorded in the README.
+       30 s of one core. Missed, on the pending list and recorded in the README.
    * - B5
      - Some stated sizes fall outside the models.
      - minor

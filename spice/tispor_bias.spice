@@ -56,9 +56,9 @@ Xpd_sense sense PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1
 
 * start-up kick, on while sense is low
 * The kick pre-positions both loop nodes instead of pulling them to a rail. While it is on,
-* a wide replica diode sits on each node, so vbp and vbn stop near the level of about twice
-* the unit current however late the run detector answers, and the loop starts without overshoot.
-Xkick_switch0 VBP kick kick_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one of eight 0.5/20 segments, together a weak 0.5/160 pull that the running loop outweighs
+* a wide replica diode sits on each node, so vbp and vbn stop within about 0.1 v of their running levels
+* however late the run detector answers, and the loop starts without overshoot.
+Xkick_switch0 VBP kick kick_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one of eight 0.5/20 segments, a weak 0.5/160 pull, so the replica and not the pull sets vbp
 Xkick_switch1 kick_s1 kick kick_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ segment
 Xkick_switch2 kick_s2 kick kick_s3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ segment
 Xkick_switch3 kick_s3 kick kick_s4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ segment
@@ -66,16 +66,16 @@ Xkick_switch4 kick_s4 kick kick_s5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.1
 Xkick_switch5 kick_s5 kick kick_s6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ segment
 Xkick_switch6 kick_s6 kick kick_s7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ segment
 Xkick_switch7 kick_s7 kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ segment
-Xkick_replica kick_rep VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ w/l 20 against the unit's 4, holds vbp near the level of a few unit currents while the kick pulls
+Xkick_replica kick_rep VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ w/l 20 against the unit's 4, holds vbp about 85 mv beyond its running level at tt while the kick pulls
 Xkick_rep_switch VBP kick kick_rep VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vbp up to vdd - vt
 Xkick_inv_p kick_b kick VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xkick_inv_n kick_b kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 * the replica opens one gate after the feed has closed, so the feed never charges vbn alone
 Xkick_late_p kick_late kick_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xkick_late_n kick_late kick_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Xkick_vbn kick_vbn_src VBP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ ten mirror units from the pre-positioned vbp
+Xkick_vbn kick_vbn_src VBP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ w/l 40, ten times the mirror unit's w/l, fed from the pre-positioned vbp
 Xkick_vbn_gate VBN kick_b kick_vbn_src VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-Xkick_vbn_replica kick_vbn_rep VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16 $ w/l 10, ten nmos units
+Xkick_vbn_replica kick_vbn_rep VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.16 $ w/l 10, ten nmos units, carries the ten-unit feed
 Xkick_vbn_switch VBN kick_late kick_vbn_rep VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum resistance for the replica, opens after the feed
 Xkick_nor_pa kick_stack PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xkick_nor_pb kick running kick_stack VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
