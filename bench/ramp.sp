@@ -2,12 +2,9 @@ tispor supply ramps
 .include spice/tispor.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* tighter tolerance for the latches, which flip in the simulator on long steps otherwise
-.options reltol=1e-4
-
-* slow rise for the rising threshold, then 0 to vdd and back in tramp
+* 10 ms rise for the rising threshold, then 0 to vdd and back in tramp
 .param tramp=10u
-.param t1=3m t2={t1+100u} t3={t2+10u} t4={t3+200u} t5={t4+tramp} t6={t5+400u} t7={t6+tramp}
+.param t1=10m t2={t1+100u} t3={t2+10u} t4={t3+200u} t5={t4+tramp} t6={t5+400u} t7={t6+tramp}
 .csparam t2={t2}
 .csparam t4={t4}
 .csparam t6={t6}
@@ -29,22 +26,29 @@ Xl_bod bod 0 0 vload vload bod_load sky130_fd_sc_hd__inv_1
 Xl_ready ready 0 0 vload vload ready_load sky130_fd_sc_hd__inv_1
 
 .control
-save v(vdd) v(nrst) v(ready)
+save v(vdd) v(nrst) v(ready) v(xdut.vsense) v(xdut.vref)
 tran 0.1u $&tstop 0 10u
 let vhalf = 0.5*v(vdd)
 let gap = v(nrst) - vhalf
 let share = 100*v(nrst)/max(v(vdd), 0.1)
+let input = v(xdut.vsense) - v(xdut.vref)
+let tap = v(xdut.vsense)/max(v(vdd), 0.1)
 
-* rising threshold on the slow rise, counted from 0.8 v like the reset window
+* rising threshold, the last release on the slow rise
+* Taking the last crossing keeps a false early release inside the window it is judged in.
 let tslow = 1e99
 let trise = 1e99
 meas tran tslow when v(vdd)=0.8 rise=1
 if tslow < 1e98
-  meas tran trise when gap=0 rise=1 from=$&tslow to=$&t2
+  meas tran trise when gap=0 rise=last from=$&tslow to=$&t2
 end
+let hold_slow = 1e99
 if trise < 1e98
   meas tran vrise_slow find v(vdd) at=$&trise
   echo "vrise_slow_v = $&vrise_slow"
+  meas tran tap_release find tap at=$&trise
+  echo "tap_release = $&tap_release"
+  meas tran hold_slow max share from=$&tslow to=$&trise
 end
 
 * reset held on the rising ramp, from 0.8 v to the rising threshold
@@ -100,17 +104,31 @@ if tc < 1e98
     meas tran hold_down max share from=$&tc to=$&td
   end
 end
+
+* assertion on the falling ramp, against the comparator's own trip
 let tassert = 1e99
+let ttrip = 1e99
 meas tran tassert when gap=0 fall=1 from=$&t6
+meas tran ttrip when input=0 fall=1 from=$&t6
 if tassert < 1e98
   meas tran vassert find v(vdd) at=$&tassert
   echo "vassert_v = $&vassert"
 end
+if ttrip < 1e98
+  meas tran vtrip find v(vdd) at=$&ttrip
+  echo "vtrip_v = $&vtrip"
+  if tassert < 1e98
+    let assert_delay_us = (tassert - ttrip)*1e6
+    echo "assert_delay_us = $&assert_delay_us"
+  end
+end
 
-if hold_up < 1e98
-  if hold_down < 1e98
-    let nrst_low_pct = max(hold_up, hold_down)
-    echo "nrst_low_pct = $&nrst_low_pct"
+if hold_slow < 1e98
+  if hold_up < 1e98
+    if hold_down < 1e98
+      let nrst_low_pct = max(hold_slow, max(hold_up, hold_down))
+      echo "nrst_low_pct = $&nrst_low_pct"
+    end
   end
 end
 .endc

@@ -20,7 +20,7 @@ Xl_bod bod 0 0 vload vload bod_load sky130_fd_sc_hd__inv_1
 Xl_ready ready 0 0 vload vload ready_load sky130_fd_sc_hd__inv_1
 
 .control
-save v(vdd) v(ready) i(Vsup)
+save v(vdd) v(ready) v(xdut.vsense) i(Vsup)
 tran 0.1u 10.5m 0 20u
 let vhalf = 0.5*v(vdd)
 
@@ -34,6 +34,9 @@ end
 if iactive < 1e98
   let iactive_na = -iactive*1e9
   echo "iactive_na = $&iactive_na"
+  let tap = v(xdut.vsense)/v(vdd)
+  meas tran tap_ratio avg tap from=300u to=500u
+  echo "tap_ratio = $&tap_ratio"
 end
 
 * power-down, last millisecond of 10 ms

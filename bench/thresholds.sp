@@ -2,17 +2,17 @@ tispor thresholds
 .include spice/tispor.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* the stack carries 1 to 2 pa at the trip at ss_cold, so the current tolerance sits well below it.
-* tighter voltage tolerance and pivoting, because long runs otherwise settled in false states
-.options abstol=1e-15 vntol=1e-7 gmin=1e-14 pivrel=1e-2
-
-* fast to 1.62 v, then 1 mv/ms down to 1.18 v and up to 1.70 v, across every threshold the window allows
-.param vtop=1.62 vlow=1.18 vend=1.70 slope=1
-.param t1=400u t2={t1+20u} t3={t2+(vtop-vlow)/slope} t4={t3+20u} t5={t4+(vend-vlow)/slope}
+* sweep, set for the coarse pass
+* The coarse pass finds both thresholds at 2 V/ms between 1.18 V and 1.70 V. The slow pass
+* then crosses each at 1 mV/ms, starting 100 mV above the coarse falling trip and 60 mV below
+* the coarse rising trip, so the stack and not its capacitors sets the tap at each trip.
+.param vstart={vdd} vturn=1.18 vback=1.181 vend=1.70 slope=2000 fast=1000
+.param t1=400u t2={t1+1u+(vdd-vstart)/fast} t3={t2+(vstart-vturn)/slope}
+.param t4={t3+1u+(vback-vturn)/fast} t5={t4+(vend-vback)/slope}
 .csparam t2={t2}
 .csparam t4={t4}
-.csparam tstop={t5+40u}
-Vsup sup 0 pwl(0 0 100u {vdd} {t1} {vdd} {t2} {vtop} {t3} {vlow} {t4} {vlow} {t5} {vend} {t5+20u} {vdd})
+.csparam tstop={t5+20u}
+Vsup sup 0 pwl(0 0 100u {vdd} {t1} {vdd} {t2} {vstart} {t3} {vturn} {t4} {vback} {t5} {vend} {t5+20u} {vend})
 Rsup sup vdd 10
 Vpd pd_src 0 0
 Rpd pd_src pd 1k
@@ -28,12 +28,44 @@ Xl_bod bod 0 0 vload vload bod_load sky130_fd_sc_hd__inv_1
 Xl_ready ready 0 0 vload vload ready_load sky130_fd_sc_hd__inv_1
 
 .control
-save v(vdd) v(nrst) v(ready) v(xdut.vsense) v(xdut.vref) v(xdut.xcomp.tail) @m.xdut.xsense.xm3.msky130_fd_pr__pfet_01v8[id]
-tran 1u $&tstop 0 500u
-let vhalf = 0.5*v(vdd)
-let gap = v(nrst) - vhalf
+save v(vdd) v(nrst)
+tran 1u $&tstop 0 20u
+let gap = v(nrst) - 0.5*v(vdd)
 
-* thresholds at nrst crossing half of vdd, after power-up
+* coarse pass
+let tf = 1e99
+let tr = 1e99
+meas tran tf when gap=0 fall=1 from=$&t2
+meas tran tr when gap=0 rise=1 from=$&t4
+if tf > 1e98
+  echo "no falling trip on the coarse pass"
+  quit
+end
+if tr > 1e98
+  echo "no rising trip on the coarse pass"
+  quit
+end
+meas tran vfall_coarse find v(vdd) at=$&tf
+meas tran vrise_coarse find v(vdd) at=$&tr
+echo "vfall_coarse_v = $&vfall_coarse"
+echo "vrise_coarse_v = $&vrise_coarse"
+
+* slow pass
+let vstart = vfall_coarse + 0.1
+let vturn = vfall_coarse - 0.02
+let vback = max(vrise_coarse - 0.06, vturn + 0.001)
+let vend = vrise_coarse + 0.02
+alterparam vstart = $&vstart
+alterparam vturn = $&vturn
+alterparam vback = $&vback
+alterparam vend = $&vend
+alterparam slope = 1
+reset
+save v(vdd) v(nrst) v(xdut.vsense) v(xdut.vref) v(xdut.xcomp.tail) @m.xdut.xsense.xm3.msky130_fd_pr__pfet_01v8[id]
+tran 1u $&tstop 0 500u
+let gap = v(nrst) - 0.5*v(vdd)
+
+* thresholds at nrst crossing half of vdd
 let tf = 1e99
 let tr = 1e99
 meas tran tf when gap=0 fall=1 from=$&t2

@@ -1,7 +1,7 @@
 .subckt tispor VDD VSS PD nRST BOD READY
 
 XBIAS VDD VSS PD VBP VBN RUN tispor_bias
-XSENSE VDD VSS PD VSENSE tispor_sense
+XSENSE VDD VSS PD RUN VSENSE tispor_sense
 XVREF VDD VSS VBP VREF tispor_vref
 XCOMP VDD VSS PD VBP VSENSE VREF HYST CMP tispor_comp
 XCOARSE VDD VSS CLRB tispor_coarse
