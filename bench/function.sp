@@ -118,5 +118,6 @@ while k < length(dip)
 end
 
 echo "errors = $&errors"
+rusage time
 .endc
 .end

@@ -54,5 +54,6 @@ foreach name nrst bod ready
     end
   end
 end
+rusage time
 .endc
 .end

@@ -131,5 +131,6 @@ if hold_slow < 1e98
     end
   end
 end
+rusage time
 .endc
 .end

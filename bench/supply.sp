@@ -46,5 +46,6 @@ if ipd < 1e98
   let ipd_na = -ipd*1e9
   echo "ipd_na = $&ipd_na"
 end
+rusage time
 .endc
 .end

@@ -105,5 +105,6 @@ if tf < 1e98
   let cap_share = icap_trip/istack_trip
   echo "tap_cap_share = $&cap_share"
 end
+rusage time
 .endc
 .end

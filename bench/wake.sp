@@ -66,5 +66,6 @@ if vbn_pp < 1e98
   let vbn_ripple_mv = vbn_pp*1e3
   echo "vbn_ripple_mv = $&vbn_ripple_mv"
 end
+rusage time
 .endc
 .end
