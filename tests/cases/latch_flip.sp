@@ -3,8 +3,9 @@ latch hold through the coarse reset release on a 10 ms rise
 * The timer's VBP is tied to VDD, so TDONE and READY stay low and neither
 * latch may change state. VBN, CMP and RUN follow a whole-macro 10 ms rise at
 * tt, and CLRB comes from the real coarse reset cell near 0.94 V.
-* The output block before the transmission-gate latches flips BOD high at the
-* CLRB edge here (git show 73867c9:spice/tispor_output.spice).
+* Both the clocked latches of 73867c9 and the transmission-gate latches flip
+* BOD high here, because the CLRB edge falls inside one 1.2 us time step. The
+* deck therefore prints FAIL until the simulator options or the circuit stop it.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/tispor_coarse.spice
