@@ -2,9 +2,6 @@ tispor power-up, droop and brown-out
 .include spice/tispor.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* tighter tolerance for the latches, which flip in the simulator on long steps otherwise
-.options reltol=1e-4
-
 * 0 to vdd in 100 us, droop to 1.55 v, brown-out to 1.25 v, recovery
 Vsup sup 0 pwl(0 0 100u {vdd} 400u {vdd} 420u 1.55 520u 1.55 540u {vdd} 700u {vdd} 720u 1.25 900u 1.25 920u {vdd} 1200u {vdd})
 Rsup sup vdd 10
