@@ -3,10 +3,10 @@
 XBIAS VDD VSS PD VBP VBN RUN tispor_bias
 XSENSE VDD VSS PD VSENSE tispor_sense
 XVREF VDD VSS VBP VREF tispor_vref
-XCOMP VDD VSS PD VBP VSENSE VREF HYST CMP tispor_comp
+XCOMP VDD VSS PD VBP BOOST VSENSE VREF HYST CMP tispor_comp
 XCOARSE VDD VSS CLRB tispor_coarse
 XTIMER VDD VSS PD VBP VBN CLRB RUN TDONE tispor_timer
-XOUT VDD VSS PD VBP CMP CLRB TDONE HYST nRST BOD READY tispor_output
+XOUT VDD VSS PD VBP BOOST CMP CLRB TDONE HYST nRST BOD READY tispor_output
 
 * estimated wire loads until the top level is drawn
 Cw_vbp VBP VSS 30f $ estimate, runs to five blocks

@@ -1,4 +1,4 @@
-.subckt tispor_comp VDD VSS PD VBP INP INN HYST OUT
+.subckt tispor_comp VDD VSS PD VBP BOOST INP INN HYST OUT
 
 * fixed tail, four units
 XMT1 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ reference unit
@@ -10,6 +10,36 @@ XMT4 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=4 ad=2.9 as=4.35 pd=21
 XMH hyst_src VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ reference unit, a fifth of the tail for about 60 mv of hysteresis
 XSG hyst_src HYST tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, joins the tail while good
 XSB hyst_src hyst_b diode VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, holds the bad decision
+
+* fall-rate boost
+* The replica holds xbn at a tenth of a unit of rest current, so the boost grows from the
+* first tens of millivolts of a fall instead of after a dead band. xbd takes the current of
+* a rise and returns the capacitor node to rest within tens of microseconds.
+XBC VDD fall sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf, 177 na on a 10 us fall at tt
+XBF1 boost_feed VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series carry about a tenth of the reference unit
+XBF2 boost_bias VBP boost_feed VDD sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second segment
+XBR1 boost_bias boost_bias boost_rep VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of xbn
+XBR2 boost_rep boost_rep VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of xbd
+XBN BOOST boost_bias fall VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xbr1
+XBD fall fall VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xbr2
+
+* boost mirror
+* Every copy is the same w=1 unit, because pfet_01v8 threshold moves with width at these
+* sizes and a wider device does not mirror in proportion.
+XBP BOOST BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, short for a small gate
+XBT1 boost_tail BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XBT2 boost_tail BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XBT3 boost_tail BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XBT4 boost_tail BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XBT5 boost_tail BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XBS boost_tail HYST tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, open while bad so the hysteresis keeps its share
+
+* fall lead
+* A quarter unit of the boost goes to the side that holds reset while the decision is good.
+* It offsets the lag of vref and of the pair on a fast fall, and at rest it carries a few
+* hundred picoamps.
+XBL boost_lead BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=1 against the unit's 0.5 gives about a quarter
+XBLS boost_lead HYST diode VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, open while bad
 
 * input pair in its own n-well
 XM1 diode INP tail tail sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ w/l 20 keeps the tail in saturation at the trip

@@ -1,4 +1,4 @@
-.subckt tispor_output VDD VSS PD VBP CMP CLRB TDONE HYST nRST BOD READY
+.subckt tispor_output VDD VSS PD VBP BOOST CMP CLRB TDONE HYST nRST BOD READY
 
 * gain stage
 * The cascode (gate at VSS) keeps the large drain of the L=5 source off the
@@ -10,6 +10,8 @@ Xgain_bottom gain_stack3 CMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 Xsource_a source VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror unit, I0
 Xsource_b source VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second unit, 2 I0 for slew
 Xcascode gain VSS source VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long, holds source near 1 V
+Xgain_boost_a gain BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost mirror unit, speeds the rise of gain on a fast fall
+Xgain_boost_b gain BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost mirror unit
 
 * schmitt trigger
 * The pull-ups are current-limited from VBP to hold the rising threshold near
