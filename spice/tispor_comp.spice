@@ -14,7 +14,7 @@ XSB hyst_src hyst_b diode VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * fall-rate boost
 * The replica holds xbn at a tenth of a unit of rest current, so the boost grows from the
 * first tens of millivolts of a fall instead of after a dead band. xbd takes the current of
-* a rise and returns the capacitor node to rest within tens of microseconds.
+* a rise and returns the capacitor node to its rest level afterwards.
 XBC VDD fall sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf, 177 na on a 10 us fall at tt
 XBF1 boost_feed VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series carry about a tenth of the reference unit
 XBF2 boost_bias VBP boost_feed VDD sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second segment
@@ -36,8 +36,8 @@ XBS boost_tail HYST tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 
 * fall lead
 * A quarter unit of the boost goes to the side that holds reset while the decision is good.
-* It offsets the lag of vref and of the pair on a fast fall, and at rest it carries a few
-* hundred picoamps.
+* It offsets the lag of vref and of the pair on a fast fall, and at rest it carries only a
+* quarter of the unit's rest current.
 XBL boost_lead BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=1 against the unit's 0.5 gives about a quarter
 XBLS boost_lead HYST diode VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, open while bad
 
