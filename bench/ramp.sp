@@ -36,6 +36,8 @@ let tap = v(xdut.vsense)/max(v(vdd), 0.1)
 
 * rising threshold, the last release on the slow rise
 * Taking the last crossing keeps a false early release inside the window it is judged in.
+* The window stops 0.5 us short of that crossing, because the max measure reads the first
+* point after it, where nRST is already at VDD.
 let tslow = 1e99
 let trise = 1e99
 meas tran tslow when v(vdd)=0.8 rise=1
@@ -48,7 +50,8 @@ if trise < 1e98
   echo "vrise_slow_v = $&vrise_slow"
   meas tran tap_release find tap at=$&trise
   echo "tap_release = $&tap_release"
-  meas tran hold_slow max share from=$&tslow to=$&trise
+  let tbefore = trise - 0.5u
+  meas tran hold_slow max share from=$&tslow to=$&tbefore
 end
 
 * reset held on the rising ramp, from 0.8 v to the rising threshold

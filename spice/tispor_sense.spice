@@ -27,7 +27,7 @@ XM3 VSS VSS VSENSE VSENSE sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=1
 * capacitive divider matched to the stack
 XC1 top mid sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 $ c3 plus twice the mid well plus the tap load
 XC2 mid VSENSE sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ c3 plus the tap load
-XC3 VSENSE VSS sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6 $ about 0.95 pf, holds the charge that the comparator injects at its start to about 16 mv
+XC3 VSENSE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 0.97 pf, puts the capacitive tap about 1 % under the stack so a fast rise releases late, never early
 
 * n-well to substrate, estimated until extraction
 Cwell_mid mid VSS 12f
