@@ -13,7 +13,7 @@ Xbias vdd 0 pd vbp vbn run tispor_bias
 Cvbp vbp 0 30f
 Cvbn vbn 0 10f
 
-* 1000 v puts the first segment past the zero of the model's body resistance, 10 v does not
+* from 10 v an unbounded chain returns too, from 1000 v it ran away to 6.5 MV with vbn 0.4 v above VDD
 .ic v(xbias.pair_source)={start}
 
 .control
