@@ -36,7 +36,9 @@ let gap = v(nrst) - 0.5*v(vdd)
 let tf = 1e99
 let tr = 1e99
 meas tran tf when gap=0 fall=1 from=$&t2
-meas tran tr when gap=0 rise=1 from=$&t4
+if tf < 1e98
+  meas tran tr when gap=0 rise=1 from=$&tf
+end
 if tf > 1e98
   echo "no falling trip on the coarse pass"
   quit
@@ -66,10 +68,14 @@ tran 1u $&tstop 0 500u
 let gap = v(nrst) - 0.5*v(vdd)
 
 * thresholds at nrst crossing half of vdd
+* The rising threshold is the first release after the falling trip, so a release that
+* comes back before the turn reads as negative hysteresis.
 let tf = 1e99
 let tr = 1e99
 meas tran tf when gap=0 fall=1 from=$&t2
-meas tran tr when gap=0 rise=1 from=$&t4
+if tf < 1e98
+  meas tran tr when gap=0 rise=1 from=$&tf
+end
 if tf < 1e98
   meas tran vfall find v(vdd) at=$&tf
   echo "vfall_v = $&vfall"
