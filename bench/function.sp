@@ -47,7 +47,7 @@ Xl_ready ready 0 0 vload vload ready_load sky130_fd_sc_hd__inv_1
 
 .control
 save v(vdd) v(nrst) v(bod) v(ready) v(held)
-tran 0.1u 6950u 0 5u
+tran 0.1u 6950u 0 2u
 let floor = 0.1
 let nrst_share = v(nrst)/max(v(vdd), floor)
 let bod_share = v(bod)/max(v(vdd), floor)

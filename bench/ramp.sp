@@ -27,7 +27,7 @@ Xl_ready ready 0 0 vload vload ready_load sky130_fd_sc_hd__inv_1
 
 .control
 save v(vdd) v(nrst) v(ready) v(xdut.vsense) v(xdut.vref)
-tran 0.1u $&tstop 0 10u
+tran 0.1u $&tstop 0 2u
 let vhalf = 0.5*v(vdd)
 let gap = v(nrst) - vhalf
 let share = 100*v(nrst)/max(v(vdd), 0.1)

@@ -21,7 +21,7 @@ Xl_ready ready 0 0 vload vload ready_load sky130_fd_sc_hd__inv_1
 
 .control
 save v(vdd) v(ready) v(xdut.vsense) i(Vsup)
-tran 0.1u 10.5m 0 20u
+tran 0.1u 10.5m 0 2u
 let vhalf = 0.5*v(vdd)
 
 * monitoring, after ready

@@ -29,7 +29,7 @@ Xl_ready ready 0 0 vload vload ready_load sky130_fd_sc_hd__inv_1
 
 .control
 save v(vdd) v(nrst)
-tran 1u $&tstop 0 20u
+tran 1u $&tstop 0 2u
 let gap = v(nrst) - 0.5*v(vdd)
 
 * coarse pass
@@ -64,7 +64,7 @@ alterparam vend = $&vend
 alterparam slope = 1
 reset
 save v(vdd) v(nrst) v(xdut.vsense) v(xdut.vref) v(xdut.xcomp.tail) @m.xdut.xsense.xm3.msky130_fd_pr__pfet_01v8[id]
-tran 1u $&tstop 0 500u
+tran 1u $&tstop 0 100u
 let gap = v(nrst) - 0.5*v(vdd)
 
 * thresholds at nrst crossing half of vdd

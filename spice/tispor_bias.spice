@@ -29,26 +29,6 @@ Xbound_loop_up_06 res_6 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12
 Xbound_loop_up_07 res_7 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
 Xbound_loop_up_08 res_8 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
 Xbound_loop_up_09 res_9 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_up_10 res_10 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_up_11 res_11 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_up_12 res_12 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_up_13 res_13 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_up_14 res_14 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_up_15 res_15 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_up_16 res_16 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_up_17 res_17 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_up_18 res_18 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_up_19 res_19 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_up_20 res_20 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_up_21 res_21 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_up_22 res_22 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_up_23 res_23 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_up_24 res_24 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_up_25 res_25 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_up_26 res_26 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_up_27 res_27 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_up_28 res_28 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_up_29 res_29 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
 Xbound_loop_down_01 res_1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off, only its drain junction counts, leaks under 2 pa at 70 c
 Xbound_loop_down_02 res_2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
 Xbound_loop_down_03 res_3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
@@ -58,26 +38,6 @@ Xbound_loop_down_06 res_6 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.
 Xbound_loop_down_07 res_7 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
 Xbound_loop_down_08 res_8 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
 Xbound_loop_down_09 res_9 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_down_10 res_10 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_down_11 res_11 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_down_12 res_12 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_down_13 res_13 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_down_14 res_14 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_down_15 res_15 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_down_16 res_16 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_down_17 res_17 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_down_18 res_18 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_down_19 res_19 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_down_20 res_20 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_down_21 res_21 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_down_22 res_22 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_down_23 res_23 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_down_24 res_24 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_down_25 res_25 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_down_26 res_26 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_down_27 res_27 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_down_28 res_28 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_loop_down_29 res_29 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
 Xbound_sense_up_00 sense_source VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off, only its drain junction counts, leaks 3 pa at 70 c
 Xbound_sense_up_01 sense_res_1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
 Xbound_sense_up_02 sense_res_2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
@@ -88,26 +48,6 @@ Xbound_sense_up_06 sense_res_6 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 
 Xbound_sense_up_07 sense_res_7 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
 Xbound_sense_up_08 sense_res_8 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
 Xbound_sense_up_09 sense_res_9 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_up_10 sense_res_10 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_up_11 sense_res_11 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_up_12 sense_res_12 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_up_13 sense_res_13 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_up_14 sense_res_14 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_up_15 sense_res_15 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_up_16 sense_res_16 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_up_17 sense_res_17 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_up_18 sense_res_18 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_up_19 sense_res_19 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_up_20 sense_res_20 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_up_21 sense_res_21 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_up_22 sense_res_22 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_up_23 sense_res_23 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_up_24 sense_res_24 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_up_25 sense_res_25 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_up_26 sense_res_26 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_up_27 sense_res_27 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_up_28 sense_res_28 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_up_29 sense_res_29 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
 Xbound_sense_down_01 sense_res_1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off, only its drain junction counts, leaks under 2 pa at 70 c
 Xbound_sense_down_02 sense_res_2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
 Xbound_sense_down_03 sense_res_3 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
@@ -117,58 +57,18 @@ Xbound_sense_down_06 sense_res_6 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.
 Xbound_sense_down_07 sense_res_7 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
 Xbound_sense_down_08 sense_res_8 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
 Xbound_sense_down_09 sense_res_9 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_down_10 sense_res_10 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_down_11 sense_res_11 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_down_12 sense_res_12 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_down_13 sense_res_13 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_down_14 sense_res_14 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_down_15 sense_res_15 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_down_16 sense_res_16 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_down_17 sense_res_17 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_down_18 sense_res_18 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_down_19 sense_res_19 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_down_20 sense_res_20 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_down_21 sense_res_21 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_down_22 sense_res_22 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_down_23 sense_res_23 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_down_24 sense_res_24 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_down_25 sense_res_25 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_down_26 sense_res_26 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_down_27 sense_res_27 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_down_28 sense_res_28 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
-Xbound_sense_down_29 sense_res_29 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bound
 
-* degeneration, 30 x 30 um
-Xres_01 pair_source res_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30 $ 900 um in total gives 10 na at tt
-Xres_02 res_1 res_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_03 res_2 res_3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_04 res_3 res_4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_05 res_4 res_5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_06 res_5 res_6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_07 res_6 res_7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_08 res_7 res_8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_09 res_8 res_9 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_10 res_9 res_10 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_11 res_10 res_11 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_12 res_11 res_12 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_13 res_12 res_13 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_14 res_13 res_14 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_15 res_14 res_15 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_16 res_15 res_16 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_17 res_16 res_17 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_18 res_17 res_18 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_19 res_18 res_19 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_20 res_19 res_20 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_21 res_20 res_21 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_22 res_21 res_22 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_23 res_22 res_23 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_24 res_23 res_24 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_25 res_24 res_25 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_26 res_25 res_26 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_27 res_26 res_27 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_28 res_27 res_28 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_29 res_28 res_29 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xres_30 res_29 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+* degeneration, 10 x 90 um
+Xres_01 pair_source res_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=90 $ 900 um in ten 90 um segments gives 10 na at tt
+Xres_02 res_1 res_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=90
+Xres_03 res_2 res_3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=90
+Xres_04 res_3 res_4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=90
+Xres_05 res_4 res_5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=90
+Xres_06 res_5 res_6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=90
+Xres_07 res_6 res_7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=90
+Xres_08 res_7 res_8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=90
+Xres_09 res_8 res_9 VSS sky130_fd_pr__res_xhigh_po_0p35 l=90
+Xres_10 res_9 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=90
 
 * power-down
 Xpd_inv_p pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low leakage
@@ -222,36 +122,16 @@ Xsense_hyst sense_hyst sense_gate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=15 ad=1.
 Xsense_switch sense_top sense_inv sense_hyst VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xsense_cascode sense VSS sense_top VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate at vss, so the detector works down to about 1 v
 Xsense_pair sense VBN sense_source VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, matched to the ratio pair
-Xsense_res_01 sense_source sense_res_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30 $ same segments as the loop resistor
-Xsense_res_02 sense_res_1 sense_res_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_03 sense_res_2 sense_res_3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_04 sense_res_3 sense_res_4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_05 sense_res_4 sense_res_5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_06 sense_res_5 sense_res_6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_07 sense_res_6 sense_res_7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_08 sense_res_7 sense_res_8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_09 sense_res_8 sense_res_9 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_10 sense_res_9 sense_res_10 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_11 sense_res_10 sense_res_11 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_12 sense_res_11 sense_res_12 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_13 sense_res_12 sense_res_13 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_14 sense_res_13 sense_res_14 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_15 sense_res_14 sense_res_15 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_16 sense_res_15 sense_res_16 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_17 sense_res_16 sense_res_17 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_18 sense_res_17 sense_res_18 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_19 sense_res_18 sense_res_19 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_20 sense_res_19 sense_res_20 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_21 sense_res_20 sense_res_21 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_22 sense_res_21 sense_res_22 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_23 sense_res_22 sense_res_23 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_24 sense_res_23 sense_res_24 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_25 sense_res_24 sense_res_25 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_26 sense_res_25 sense_res_26 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_27 sense_res_26 sense_res_27 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_28 sense_res_27 sense_res_28 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_29 sense_res_28 sense_res_29 VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
-Xsense_res_30 sense_res_29 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
+Xsense_res_01 sense_source sense_res_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=90 $ same segments as the loop resistor
+Xsense_res_02 sense_res_1 sense_res_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=90
+Xsense_res_03 sense_res_2 sense_res_3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=90
+Xsense_res_04 sense_res_3 sense_res_4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=90
+Xsense_res_05 sense_res_4 sense_res_5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=90
+Xsense_res_06 sense_res_5 sense_res_6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=90
+Xsense_res_07 sense_res_6 sense_res_7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=90
+Xsense_res_08 sense_res_7 sense_res_8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=90
+Xsense_res_09 sense_res_8 sense_res_9 VSS sky130_fd_pr__res_xhigh_po_0p35 l=90
+Xsense_res_10 sense_res_9 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=90
 Xsense_cap sense VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ outweighs the inverter gate, keeps sense low on a fast vdd ramp
 
 * stall detector

@@ -24,7 +24,7 @@ Vrun run 0 pwl(0 0 4.96m 0 4.98m 0.896 7m 1.26)
 
 Xcoarse vdd 0 clrb tispor_coarse
 Xtimer vdd 0 pd vdd vbn clrb run tdone tispor_timer
-Xout vdd 0 pd vbp cmp clrb tdone hyst nrst bod ready tispor_output
+Xout vdd 0 pd vbp vdd cmp clrb tdone hyst nrst bod ready tispor_output
 Cw_clrb clrb 0 15f
 Cw_tdone tdone 0 5f
 Cw_hyst hyst 0 5f
