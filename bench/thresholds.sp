@@ -37,7 +37,8 @@ let tf = 1e99
 let tr = 1e99
 meas tran tf when gap=0 fall=1 from=$&t2
 if tf < 1e98
-  meas tran tr when gap=0 rise=1 from=$&tf
+  let tafter = tf + 1u
+  meas tran tr when gap=0 rise=1 from=$&tafter
 end
 if tf > 1e98
   echo "no falling trip on the coarse pass"
@@ -68,13 +69,14 @@ tran 1u $&tstop 0 100u
 let gap = v(nrst) - 0.5*v(vdd)
 
 * thresholds at nrst crossing half of vdd
-* The rising threshold is the first release after the falling trip, so a release that
-* comes back before the turn reads as negative hysteresis.
+* The rising threshold is the first release from 1 us after the falling trip, past the edge
+* itself, so a release that comes back before the turn reads as negative hysteresis.
 let tf = 1e99
 let tr = 1e99
 meas tran tf when gap=0 fall=1 from=$&t2
 if tf < 1e98
-  meas tran tr when gap=0 rise=1 from=$&tf
+  let tafter = tf + 1u
+  meas tran tr when gap=0 rise=1 from=$&tafter
 end
 if tf < 1e98
   meas tran vfall find v(vdd) at=$&tf

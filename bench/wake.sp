@@ -30,7 +30,7 @@ Xl_ready ready 0 0 vload vload ready_load sky130_fd_sc_hd__inv_1
 
 .control
 save v(vdd) v(bod) v(ready) v(xdut.vbn)
-tran 0.1u 1480u 0 2u
+tran 0.1u 1650u 0 2u
 let vhalf = 0.5*v(vdd)
 let share = 100*v(bod)/max(v(vdd), 0.1)
 
@@ -56,14 +56,14 @@ end
 
 * bod across every pulse, those inside a wake-up too
 let bod_all = 1e99
-meas tran bod_all max share from=200u to=1480u
+meas tran bod_all max share from=200u to=1650u
 if bod_all < 1e98
   echo "bod_peak_pct = $&bod_all"
 end
 
-* reference ripple, last 50 us
+* reference ripple, last 50 us, 270 us after the last pd fall
 let vbn_pp = 1e99
-meas tran vbn_pp pp v(xdut.vbn) from=1430u to=1480u
+meas tran vbn_pp pp v(xdut.vbn) from=1600u to=1650u
 if vbn_pp < 1e98
   let vbn_ripple_mv = vbn_pp*1e3
   echo "vbn_ripple_mv = $&vbn_ripple_mv"
