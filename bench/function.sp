@@ -100,19 +100,23 @@ while k < length(want)
   let k = k + 1
 end
 
-* after each deep droop or dip, nrst rises no earlier than ready
+* after each deep droop or dip, nrst is released only while ready is high
 compose dip values 2120 2490 3110 3450 4800
 let k = 0
 while k < length(dip)
   let tb = dip[k]*1u
   let tn = 1e99
-  let tr = 1e99
   meas tran tn when v(nrst)=vhalf rise=1 from=$&tb
-  meas tran tr when v(ready)=vhalf rise=1 from=$&tb
   let ud = dip[k]
-  if tn < tr
+  if tn < 1e98
+    meas tran ready_at find ready_share at=$&tn
+    if ready_at < 0.9
+      let errors = errors + 1
+      echo "miss: nrst released with ready low after the dip at $&ud us"
+    end
+  else
     let errors = errors + 1
-    echo "miss: nrst before ready after the dip at $&ud us"
+    echo "miss: nrst not released after the dip at $&ud us"
   end
   let k = k + 1
 end

@@ -48,54 +48,11 @@ edge. The replica switch, whose gate is the kick node itself, opened first, and 
 nanoseconds the feed of ten mirror units charged VBN alone. VBN then did not come back, although
 the diode unit should sink microamps at that gate voltage. A tt sample in the same state showed
 why in the simulation: the model reported 100 uA of drain current in the diode unit while the whole
-macro drew 9 uA from VDD. What cancels that current inside the model was not found.
+macro drew 9 uA from VDD. That state was later traced to the resistor model's false solution
+(see below).
 
 **Fix.** The replica switch is driven from a second inverter after kick_b, so it opens one gate
 after the feed has closed. The same sample now settles with VBN at 0.385 V.
-
-Latch flips in the simulator
-----------------------------
-
-**Failure.** In the wake, function and thresholds benches, the BOD latch and the reset latch
-changed state while their enables were closed, for example BOD high for 120 ns at 207.6 us in the
-wake bench, and nRST high at 0.94 V during the 1 ms dip of the function bench at tt while READY was
-low. In a dump of every node, the latch went from one rail to the other within a single time step
-of 22 ns while all of its inputs stayed steady. Some long thresholds runs also ended in states that
-no circuit can hold, such as VBP 0.45 V above VDD with the reference dead, or VBN jumping from
-0.45 V to 1.27 V within one step just after the falling trip (ss_cold sample 10).
-
-**Cause.** Numerical, and most likely in the matrix solution. With gmin at 1e-15 S, nodes that
-carry picoamps give matrix entries far below the default pivot thresholds, and the solution at a
-step could land on the other state of a latch. Which runs failed changed with every tolerance
-tried. A stricter relative pivot threshold cured most cases, which supports this cause without
-proving it.
-
-**Fix.** The options in signoff/tispor.toml, for every bench, are gmin=1e-15 and trtol=1. The
-wake, ramp and powerup benches add reltol=1e-4. The function bench adds reltol=1e-4, gmin=1e-14
-(the sense stack still carries more than 100 times the gmin current at its trip) and pivrel=1e-2.
-The thresholds bench adds abstol=1e-15, vntol=1e-7, gmin=1e-14 and pivrel=1e-2, but not reltol=1e-4,
-because under the ngbehavior=hsa setting that signoff writes into each run's .spiceinit,
-reltol=1e-4 made one thresholds run take more than 8 minutes against about 15 s. gmin=1e-14 with
-pivrel=1e-2 was also tried for every bench. It cured the function dip at tt and most failing
-thresholds samples, but the supply bench at ff_hot then read 20 uA with READY crossing at 0.1 ns
-and the wake bench at ss_cold showed a full BOD pulse, so those options stay where they helped.
-The thresholds samples that still fail are on the pending list. The README records the CPU time
-of each bench.
-
-Supply-sense charge from the comparator start
----------------------------------------------
-
-**Failure.** On the 3 ms rise of the ramp bench at tt, nRST was released near 1.30 V, below the
-static falling threshold. VSENSE read 0.38 of VDD instead of 0.333.
-
-**Cause.** When the reference starts, the comparator tail rises by about one VSG and charge
-crosses the input pair's gate capacitance into VSENSE. The stack carries picoamps at that supply,
-so the charge stays for milliseconds. With the 0.45 pF capacitors the step was about 31 mV at the
-tap.
-
-**Fix, partial.** The three capacitors were doubled in area. The step at the start is now about
-16 mV, and nRST is released at 1.37 V on the 3 ms rise against 1.46 V on the slow thresholds bench.
-The remaining error is an open item of the review table.
 
 Stack current at W/L 100
 ------------------------
@@ -145,22 +102,151 @@ The ramp bench looked for the slow-rise threshold from time zero and could find 
 nRST and VDD/2 below 0.8 V, where neither means anything. It now looks from the time VDD reaches
 0.8 V, the start of the reset window.
 
+The ramp bench judged the slow rise up to the instant of the release, and the max measure read the
+first point after it, where nRST was already at VDD, so a clean release read as 100 %. The window
+now stops 0.5 us short of the release.
+
+The first wake bench with short PD pulses listed the fall of each pulse after READY as a last fall
+although a second pulse followed 20 us later, so those READY times included the second pulse. Each
+listed fall is now followed by READY before the next pulse.
+
+The thresholds bench took the rising trip as the first release after the turn, so a release that
+came back before the turn went unmeasured. It is now the first release from 1 us after the falling
+trip. Taken from the falling trip itself, it found the falling edge's own last point at ff_hot and
+ss_cross and read a hysteresis of 0 mV.
+
+Resistor model false point
+--------------------------
+
+**Failure.** On a 10 ms rise at ss_cross one 4 ns step put the top of the loop resistor at 215 V,
+RUN never rose and nRST stayed low at 1.71 V. Started with that node at 1000 V
+(tests/cases/res_false_point.sp, ss, 0 C), the node ran away to 6.5 MV, VBN sat 0.4 V above VDD and
+the block drew 12 uA.
+
+**Cause.** The body resistance of sky130_fd_pr__res_xhigh_po falls to zero at a few hundred volts
+across a segment and is negative beyond, so a node thrown there by one step runs away or settles.
+A bound on the top node alone left an inner node at -1377 V in a steady false state.
+
+**Fix.** Every node of both resistor chains has an off pfet drain junction to VDD, and every inner
+node an off nfet drain junction to VSS. From 1000 V the node now returns to 60 mV with the loop
+running. The chains were then cut from 30 segments of 30 um to 10 of 90 um, which keeps the length
+and the current (supply bench at tt, 115.1 nA either way) and brings the bound devices from 118 to
+38. The supply bench at tt went from 21.3 s to 7.4 s of analysis time.
+
+Reference left slow by a short power-down pulse
+-----------------------------------------------
+
+**Failure.** A 2 us PD pulse 70 us after a wake-up at ss_cold left the loop at a low current for
+about 190 us, and READY came 248 us after PD fell. In the first wake bench with PD pulses at tt,
+READY came 446 us after a 1 us pulse.
+
+**Cause.** PD cleared the loop but not the run detector's mirror gate, which kept its running
+level through the pulse. Sense rose with VBN still low, the kick ended after a few microseconds,
+and the loop crept up from nearly zero current until the detector mirror decayed.
+
+**Fix.** PD pulls the detector's mirror gate to VDD, so every PD fall starts the kick. READY now
+follows every last PD fall within 27 us (ff_hot) to 64 us (ss_cold) in the wake bench.
+
+Run detector held high with a dead loop
+---------------------------------------
+
+**Failure.** After the 1000 V start with the bounds in place, VBN was left at -0.5 V with the loop
+dead, yet RUN stayed high for over 380 us, so the kick never restarted the loop.
+
+**Cause.** The detector's mirror keeps its last gate voltage when both of its currents vanish.
+
+**Fix.** A stall detector (a small pfet copy from VBP against four nfet units from VBN) drops RUN
+whenever VBN lags VBP. The same start now restarts within 3 us, for 1.1 nA more at tt.
+
 Fast supply fall asserts nRST late
 ----------------------------------
 
-**Failure.** On the 10 us fall of the ramp bench at tt, nRST asserted at 1.00 V against the
-1.39 V static falling threshold. nRST stays high into the falling window that starts at 1.20 V,
-so the highest nRST in the window is about 101 % of VDD against the 10 % that reset_hold allows
-(figure ramp.nrst_low_pct).
+**Failure.** On the 10 us fall of the ramp bench nRST asserted at 1.121 V (tt), 1.067 V (ss_cold),
+1.040 V (ff_hot) and 0.997 V (ff_cross), below the 1.20 V start of the falling window, so
+reset_hold read about 101 %.
 
-**Cause.** At 60 mV/us the comparator needs about 1 us of overdrive build-up before its output
-crosses, and VREF, held by the loop's gate capacitances, follows VDD down for part of the fall.
+**Cause.** At 60 mV/us on the tap a 40 nA tail needs about 1 us of overdrive build-up, and the gain
+stage and Schmitt trigger add their own slew.
 
-**Attempts.** (1) 2 pF from VBP to VDD: VREF at VDD = 1.44 V moved from 0.426 V to 0.430 V, no
-change in the crossing; removed. (2) 1 pF MIM from VREF to VSS: assertion moved from 1.00 V to
-1.13 V; kept. (3) A diode in the gain-stage source to cut its swing: the gain output low level rose
-to 0.5 V and the Schmitt action was lost; removed. (4) Two stacked NMOS diodes clamping the
-comparator output: no visible change; removed.
+**Attempts.** (1) 2 pF from VBP to VDD: no change, removed. (2) 1 pF from VREF to VSS: assertion
+from 1.00 V to 1.13 V at tt, kept. (3) A diode in the gain-stage source: the Schmitt action was
+lost, removed. (4) Two stacked diodes clamping the comparator output: no change, removed.
+(5) A fall-rate boost: 1 pF from VDD into a replica-biased nfet whose drain feeds a pfet diode,
+mirrored five times into the tail and twice into the gain stage's pull-up while the decision is
+good. With the boost alone nRST asserted 0.38 us after the static threshold at tt, because VREF
+sags about 10 mV on the fall and the tail has little headroom near the trip. (6) A quarter unit
+of the boost fed into the reset side while good, as a lead. Kept.
 
-**Status.** reset_hold stays on the pending list with its best figure. A faster comparator at the
-same current, or a fall detector that needs no reference, comes with the next design pass.
+**Fix.** With (5) and (6) nRST asserts at 1.350 V (tt), 1.436 V (ss_cold), 1.208 V (ff_hot),
+1.471 V (ss_cross) and 1.197 V (ff_cross) on the 10 us fall. The static thresholds moved from
+1.3859 V to 1.3875 V (falling) and 1.4553 V to 1.4563 V (rising) at tt. The boost draws about 11
+nA at rest.
+
+Boost mirror gain
+-----------------
+
+**Failure.** A W=5 L=1 copy of the W=1 L=1 boost diode carried 1.0 times the diode's current at
+rest and 1.5 times at the trip.
+
+**Cause.** In pfet_01v8 the threshold changes with width at these sizes. At VSG 0.7 V a W=1 device
+carries 1.62 nA and a W=5 device 1.69 nA.
+
+**Fix.** Every copy is the same W=1 L=0.5 unit, repeated.
+
+Comparator turns back on a slow rise
+------------------------------------
+
+**Failure.** On the 10 ms rise of the ramp bench at tt, nRST and BOD toggled about 55 times within
+90 us at the rising threshold (1.438 to 1.454 V), with READY high. The first cut did the same, so
+it was not caused by the boost.
+
+**Cause.** When the decision turned good, the hysteresis unit's switch closed onto the tail while
+its node sat near the diode node, about 0.3 V lower, and the boost outputs switched onto the tail
+and the diode node from a rail. The charge drawn from the tail lowered the pair's current at once,
+the load mirror followed only after its own time constant (about 0.4 us), so the comparator
+output fell back to bad. Dummy switches on the diode node and a slower hyst_b edge made it worse
+(55, 61 and 152 transitions).
+
+**Fix.** The hysteresis unit is dumped through a replica of the input device (gate on INN) while
+good instead of joining the tail, and the tail boost is dumped the same way while bad, so every
+switched node sits near the tail potential in both states. The lead is steered to VSS while bad.
+The 10 ms rise at tt now releases once, at 1.4624 V.
+
+Capacitive tap above the stack
+------------------------------
+
+**Failure.** With the divider held until RUN rises, the tap read 0.3385 of VDD at release on the
+10 ms rise at tt, and the 1 ms rise at ff_cross released nRST at 1.296 V against 1.3135 V on the
+10 ms rise, so reset_hold read 100 %.
+
+**Cause.** Below the trip the stack carries picoamps and the capacitors set the tap. Their ratio,
+with the well and comparator gate loads, was 1.6 % above a third.
+
+**Fix.** XC3 grew from 21.6 to 22 um square, which puts the capacitive tap about 1 % under the
+stack ratio, so a fast rise releases late rather than early. The tap at release now reads 0.3322
+to 0.3338 at the five corners.
+
+Latch flips in the simulator
+----------------------------
+
+**Failure.** The nRST and BOD latches changed state while their enables were closed and every
+input was steady: on a 10 ms rise at tt both flipped at 0.94 V with READY low, nRST was released
+up to 55 us before READY on the 1 ms rise, and both latches went high 25 us into the first wake-up
+at ss_cold. Which runs failed changed with every tolerance and with the list of saved vectors.
+
+**Cause.** Two causes were found. In the first cut's clocked latches a pull-up stack node that only
+off devices touched charged to VDD during the coarse reset and dumped its charge onto the output
+when CLRB rose (tests/cases/latch_flip.sp flips that latch under every option set tried). In the
+redrawn latches every node is driven, and the remaining flips are numerical. A latch node holds
+about 0.5 fC, which is below ngspice's default charge tolerance (chgtol 1e-14 C), so the
+truncation-error control never sees a latch cross to its other state within a step. With steps of
+5 to 10 us across a CLRB or READY edge at low supply and reltol 1e-3, the Newton iteration settled
+a latch on its other stable state or near its metastable point. In the small deck the redrawn
+latch holds with a maximum step of 2 us or less and flips at 10 us, and on the ss_cold wake-up it
+holds with chgtol 1e-17 or a 1 us step and flips without them.
+
+**Fix.** Transmission-gate latches whose every node is driven in both states. One option set for
+every bench in signoff/tispor.toml: chgtol 1e-17, below the charge of the smallest latch node,
+reltol 1e-4, and a maximum step of 2 us in every bench that holds a latch state (the slow sweeps
+of the thresholds bench take 100 us with READY high and the latches open).
+
