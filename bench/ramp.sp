@@ -26,7 +26,7 @@ Xl_bod bod 0 0 vload vload bod_load sky130_fd_sc_hd__inv_1
 Xl_ready ready 0 0 vload vload ready_load sky130_fd_sc_hd__inv_1
 
 .control
-save v(vdd) v(nrst) v(ready) v(xdut.vsense) v(xdut.vref)
+save v(vdd) v(nrst) v(ready) v(xdut.vsense) v(xdut.vref) @m.xdut.xcomp.xbp.msky130_fd_pr__pfet_01v8[id]
 tran 0.1u $&tstop 0 2u
 let vhalf = 0.5*v(vdd)
 let gap = v(nrst) - vhalf
@@ -124,6 +124,9 @@ if ttrip < 1e98
     let assert_delay_us = (tassert - ttrip)*1e6
     echo "assert_delay_us = $&assert_delay_us"
   end
+  let boost = abs(@m.xdut.xcomp.xbp.msky130_fd_pr__pfet_01v8[id])*1e9
+  meas tran boost_trip find boost at=$&ttrip
+  echo "iboost_na = $&boost_trip"
 end
 
 if hold_slow < 1e98

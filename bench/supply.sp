@@ -35,8 +35,8 @@ if iactive < 1e98
   let iactive_na = -iactive*1e9
   echo "iactive_na = $&iactive_na"
   let tap = v(xdut.vsense)/v(vdd)
-  meas tran tap_ratio avg tap from=300u to=500u
-  echo "tap_ratio = $&tap_ratio"
+  meas tran tap_avg avg tap from=300u to=500u
+  echo "tap_ratio = $&tap_avg"
 end
 
 * power-down, last millisecond of 10 ms

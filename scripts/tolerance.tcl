@@ -44,12 +44,15 @@ proc write_file {path text} {
     close $channel
 }
 
-# figures are the lines "name = number" that a bench echoes
+# figures are the lines "name = number" that a bench echoes, and the times of the
+# powerup bench's "event: nrst rises at 94.4 us, vdd 1.698 v" lines
 proc figures {log} {
     set result {}
     foreach line [split [read_file $log] \n] {
         if {[regexp {^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)$} $line -> name value]} {
             dict lappend result $name $value
+        } elseif {[regexp {^event: (\w+) (rises|falls) at ([-+0-9.eE]+) us} $line -> signal edge value]} {
+            dict lappend result ${signal}_${edge}_us $value
         }
     }
     return $result

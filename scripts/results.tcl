@@ -1,0 +1,64 @@
+#!/usr/bin/env tclsh
+# usage: tclsh scripts/results.tcl [VALUES_CSV]
+# Prints the README's results table from the values.csv that signoff run leaves
+# (default build/signoff/tispor/spec/values.csv): each row at each corner, a range
+# where a corner has several values (ramp times, mismatch samples).
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set path [expr {$argc > 0 ? [lindex $argv 0] : "build/signoff/tispor/spec/values.csv"}]
+if {![file exists $path]} {
+    puts stderr "no $path"
+    exit 1
+}
+set corners {tt ss_cold ff_hot ss_cross ff_cross}
+set channel [open $path]
+gets $channel header
+if {$header ne "row,where,value,unit,netlist"} {
+    puts stderr "unexpected header in $path: $header"
+    exit 1
+}
+set order {}
+set table {}
+set units {}
+while {[gets $channel line] >= 0} {
+    set fields [split $line ,]
+    if {[llength $fields] != 5} {
+        puts stderr "unparsed line in $path: $line"
+        exit 1
+    }
+    lassign $fields row where value unit netlist
+    if {![string is double -strict $value]} {
+        puts stderr "not a number in $path: $line"
+        exit 1
+    }
+    set corner [lindex $where 0]
+    if {[lsearch -exact $corners $corner] < 0} {
+        puts stderr "unknown corner in $path: $line"
+        exit 1
+    }
+    if {[lsearch -exact $order $row] < 0} {lappend order $row}
+    dict lappend table "$row $corner" $value
+    dict set units $row $unit
+}
+close $channel
+
+proc cell {values} {
+    if {$values eq ""} {return ""}
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    if {$low == $high} {return [format %.5g $low]}
+    return "[format %.5g $low] to [format %.5g $high] ([llength $values])"
+}
+
+puts "| row | unit | [join $corners { | }] |"
+puts "|---|---|[string repeat ---| [llength $corners]]"
+foreach row $order {
+    set cells {}
+    foreach corner $corners {
+        set values {}
+        if {[dict exists $table "$row $corner"]} {set values [dict get $table "$row $corner"]}
+        lappend cells [cell $values]
+    }
+    puts "| $row | [dict get $units $row] | [join $cells { | }] |"
+}
