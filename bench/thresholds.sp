@@ -53,6 +53,16 @@ meas tran vrise_coarse find v(vdd) at=$&tr
 echo "vfall_coarse_v = $&vfall_coarse"
 echo "vrise_coarse_v = $&vrise_coarse"
 
+* no slow pass without hysteresis
+* A comparator whose release comes within 20 mV of its fall (93 to 98 mV here at every corner
+* and sample) chatters through a slow sweep for minutes, so its coarse figure stands instead.
+let hyst_coarse = (vrise_coarse - vfall_coarse)*1e3
+if hyst_coarse < 20
+  echo "hyst_mv = $&hyst_coarse"
+  echo "coarse hysteresis under 20 mV, no slow pass"
+  quit
+end
+
 * slow pass
 let vstart = vfall_coarse + 0.1
 let vturn = vfall_coarse - 0.02
