@@ -178,9 +178,10 @@ sags about 10 mV on the fall and the tail has little headroom near the trip. (6)
 of the boost fed into the reset side while good, as a lead. Kept.
 
 **Fix.** With (5) and (6) nRST asserts at 1.350 V (tt), 1.436 V (ss_cold), 1.208 V (ff_hot),
-1.471 V (ss_cross) and 1.197 V (ff_cross) on the 10 us fall. The static thresholds moved from
-1.3859 V to 1.3875 V (falling) and 1.4553 V to 1.4563 V (rising) at tt. The boost draws about 11
-nA at rest.
+1.471 V (ss_cross) and 1.197 V (ff_cross) on the 10 us fall. With the boost the static
+thresholds at tt moved from 1.3859 V to 1.3875 V (falling) and from 1.4553 V to 1.4563 V
+(rising), and they read 1.3873 V and 1.4559 V after the dump change below. The supply current at
+tt rose from 103.0 to 114.2 nA with the boost.
 
 Boost mirror gain
 -----------------
@@ -236,7 +237,8 @@ at ss_cold. Which runs failed changed with every tolerance and with the list of 
 
 **Cause.** Two causes were found. In the first cut's clocked latches a pull-up stack node that only
 off devices touched charged to VDD during the coarse reset and dumped its charge onto the output
-when CLRB rose (tests/cases/latch_flip.sp flips that latch under every option set tried). In the
+when CLRB rose. With the first cut's output block in the deck of tests/cases/latch_flip.sp, that
+latch flipped with the default options and with chgtol 1e-17 alike. In the
 redrawn latches every node is driven, and the remaining flips are numerical. A latch node holds
 about 0.5 fC, which is below ngspice's default charge tolerance (chgtol 1e-14 C), so the
 truncation-error control never sees a latch cross to its other state within a step. With steps of

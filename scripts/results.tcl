@@ -43,6 +43,26 @@ while {[gets $channel line] >= 0} {
 }
 close $channel
 
+# limits of each [[spec]] row, from the configuration and the file it includes
+proc limits {paths} {
+    set result {}
+    foreach path $paths {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        foreach block [lrange [split [regsub -all {\[\[spec\]\]} $text \x01] \x01] 1 end] {
+            if {![regexp -line {^name = "([^"]+)"} $block -> name]} {continue}
+            set parts {}
+            if {[regexp -line {^min = ([-0-9.e]+)} $block -> low]} {lappend parts "at least $low"}
+            if {[regexp -line {^max = ([-0-9.e]+)} $block -> high]} {lappend parts "at most $high"}
+            if {[regexp -line {^stretch = true} $block]} {lappend parts "(stretch)"}
+            dict set result $name [join $parts " "]
+        }
+    }
+    return $result
+}
+set bounds [limits {signoff/tispor.limits.toml signoff/tispor.toml}]
+
 proc cell {values} {
     if {$values eq ""} {return ""}
     set low [tcl::mathfunc::min {*}$values]
@@ -51,8 +71,8 @@ proc cell {values} {
     return "[format %.5g $low] to [format %.5g $high] ([llength $values])"
 }
 
-puts "| row | unit | [join $corners { | }] |"
-puts "|---|---|[string repeat ---| [llength $corners]]"
+puts "| row | limit | unit | [join $corners { | }] |"
+puts "|---|---|---|[string repeat ---| [llength $corners]]"
 foreach row $order {
     set cells {}
     foreach corner $corners {
@@ -60,5 +80,6 @@ foreach row $order {
         if {[dict exists $table "$row $corner"]} {set values [dict get $table "$row $corner"]}
         lappend cells [cell $values]
     }
-    puts "| $row | [dict get $units $row] | [join $cells { | }] |"
+    set bound [expr {[dict exists $bounds $row] ? [dict get $bounds $row] : ""}]
+    puts "| $row | $bound | [dict get $units $row] | [join $cells { | }] |"
 }
