@@ -42,10 +42,12 @@ if tf < 1e98
 end
 if tf > 1e98
   echo "no falling trip on the coarse pass"
+  rusage time
   quit
 end
 if tr > 1e98
   echo "no rising trip on the coarse pass"
+  rusage time
   quit
 end
 meas tran vfall_coarse find v(vdd) at=$&tf
@@ -60,6 +62,7 @@ let hyst_coarse = (vrise_coarse - vfall_coarse)*1e3
 if hyst_coarse < 20
   echo "hyst_mv = $&hyst_coarse"
   echo "coarse hysteresis under 20 mV, no slow pass"
+  rusage time
   quit
 end
 

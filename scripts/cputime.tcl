@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/cputime.tcl [FOLDER]
 # analysis seconds (CPU, one thread) of every ngspice run that signoff left under FOLDER
-# (default build/signoff/tispor), by bench and corner: runs, mean and longest.
+# (default build/signoff/tispor) in its spec folders, planted faults' reruns too, by bench and
+# corner: runs, mean and longest. A run log without an analysis time fails the script.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -12,7 +13,7 @@ proc logs {folder} {
     foreach path [glob -nocomplain -directory $folder *] {
         if {[file isdirectory $path]} {
             lappend found {*}[logs $path]
-        } elseif {[file tail $path] eq "run.log"} {
+        } elseif {[file tail $path] eq "run.log" && [lindex [file split $path] end-3] eq "spec"} {
             lappend found $path
         }
     }
@@ -20,6 +21,7 @@ proc logs {folder} {
 }
 
 set table {}
+set untimed 0
 set runs [logs $folder]
 if {$runs eq ""} {
     puts stderr "no run.log under $folder"
@@ -37,7 +39,8 @@ foreach log $runs {
     close $channel
     if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
         puts stderr "no analysis time in $log"
-        set seconds -1
+        incr untimed
+        continue
     }
     dict lappend table "$bench $corner" $seconds
 }
@@ -53,4 +56,8 @@ foreach key [lsort [dict keys $table]] {
     }
     lassign $key bench corner
     puts [format "%-12s %-10s %5d %9.1f %9.1f" $bench $corner [llength $values] [expr {$total / [llength $values]}] $longest]
+}
+if {$untimed > 0} {
+    puts stderr "$untimed run logs without an analysis time"
+    exit 1
 }
