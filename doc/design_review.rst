@@ -87,7 +87,7 @@ the README names, unless the entry says otherwise.
    * - B1
      - The falling-ramp budget leaves 0.3 us on a 10 us fall at the ff crossing.
      - serious
-     - Fall-rate boost of the tail and of the gain stage pull-up, with a lead into the reset side
+     - Fall-rate boost of the tail and of the gain stage pull-up, with a feed-forward current into the reset side
        (see F1).
      - reset_hold on the 10 us and 1 ms ramps at the five corners: at most 0.001 %. Met.
    * - B2
@@ -142,7 +142,7 @@ the README names, unless the entry says otherwise.
      - serious
      - Fall-rate boost: 1 pF MIM from VDD into a replica-biased nfet feeding a pfet diode (about
        1.2 nA at rest), mirrored five times into the tail and twice into the gain-stage pull-up
-       while good, and a quarter unit lead into the reset side while good.
+       while good, and a quarter unit fed forward into the reset side while good.
      - reset_hold met at the five corners. ramp prints the boost current where the comparator input
        changes sign on the 10 us fall (iboost_na, 174 nA at tt) and nRST asserts 0.21 to 0.42 us
        after the static threshold. The 0.15 us aimed at is missed and on the pending list.
@@ -218,7 +218,7 @@ the README names, unless the entry says otherwise.
    * - G2
      - The boost dilutes the hysteresis in the bad state.
      - serious
-     - The tail boost and the lead flow only while HYST says good, and are dumped while bad.
+     - The tail boost and the feed-forward current flow only while HYST says good, and are dumped while bad.
      - function, a dip inside the hysteresis band after a brown-out (30 mV above the captured
        falling threshold, dips of 20 and 40 mV in 0.5 us), nRST low and BOD high expected. 0 errors at the five corners in signoff run. Met.
    * - G3

@@ -175,7 +175,7 @@ lost, removed. (4) Two stacked diodes clamping the comparator output: no change,
 mirrored five times into the tail and twice into the gain stage's pull-up while the decision is
 good. With the boost alone nRST asserted 0.38 us after the static threshold at tt, because VREF
 sags about 10 mV on the fall and the tail has little headroom near the trip. (6) A quarter unit
-of the boost fed into the reset side while good, as a lead. Kept.
+of the boost fed forward into the reset side while good. Kept.
 
 **Fix.** With (5) and (6) nRST asserts at 1.350 V (tt), 1.436 V (ss_cold), 1.208 V (ff_hot),
 1.471 V (ss_cross) and 1.197 V (ff_cross) on the 10 us fall. With the boost the static
@@ -210,7 +210,7 @@ output fell back to bad. Dummy switches on the diode node and a slower hyst_b ed
 
 **Fix.** The hysteresis unit is dumped through a replica of the input device (gate on INN) while
 good instead of joining the tail, and the tail boost is dumped the same way while bad, so every
-switched node sits near the tail potential in both states. The lead is steered to VSS while bad.
+switched node sits near the tail potential in both states. The feed-forward current is steered to VSS while bad.
 The 10 ms rise at tt now releases once, at 1.4624 V.
 
 Capacitive tap above the stack

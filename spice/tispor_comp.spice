@@ -42,7 +42,7 @@ XBS boost_tail HYST tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 XBSW boost_tail hyst_b boost_dump VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, dumps the tail boost while bad
 XBSD VSS INN boost_dump boost_dump sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica of the input device in its own n-well, holds boost_dump near the tail
 
-* fall lead
+* fall feed-forward
 * A quarter unit of the boost goes to the side that holds reset while the decision is good.
 * It offsets the lag of vref and of the pair on a fast fall, and at rest it carries only a
 * quarter of the unit's rest current. It is steered to VSS while bad instead of left open,
@@ -50,7 +50,7 @@ XBSD VSS INN boost_dump boost_dump sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.
 * decision turns good.
 XBL boost_lead BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=1 against the unit's 0.5 gives about a quarter
 XBLS boost_lead HYST diode VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, open while bad
-XBLD boost_lead hyst_b VSS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, sinks the lead while bad
+XBLD boost_lead hyst_b VSS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, sinks the feed-forward current while bad
 
 * input pair in its own n-well
 XM1 diode INP tail tail sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ w/l 20 keeps the tail in saturation at the trip
