@@ -57,7 +57,7 @@ the README names, unless the entry says otherwise.
      - serious
      - A separate BOD latch enabled from the READY gate, cleared by CLRB and PD.
      - ready_no_bod over every wake-up of the wake bench: at most 0.0027 % of VDD at the five
-       corners. Met. The planted fault bod_without_ready must fail this row.
+       corners. Met. The planted fault bod_without_ready fails this row in the faults check (about 101.6 %).
    * - M2
      - A starved timer detector cannot clear TDONE once PD collapses its bias, so READY stays high
        through a dip.
@@ -117,8 +117,8 @@ the README names, unless the entry says otherwise.
      - Well capacitance of each stack device raises the tap on a fast ramp, so nRST stays low after
        READY on a 10 us rise to 1.71 V at the ss crossing with mismatch.
      - serious
-     - MIM capacitors of about 1 pF across each stack device, XC3 sized so that the capacitive tap
-       sits about 1 % under a third.
+     - MIM capacitors of about 1 pF across each stack device, XC3 enlarged so that the capacitive
+       tap sits, by hand calculation, about 1 % under a third.
      - release_fast_ramp at the five corners: 0 to 0.01 us. Met. 30 samples at ss_cross (signoff
        sim --samples 30, outside CI): release 0 to 4.75 us after READY, reset_hold met in every
        sample. Release beyond 1 us is on the pending list.

@@ -48,8 +48,8 @@ edge. The replica switch, whose gate is the kick node itself, opened first, and 
 nanoseconds the feed of ten mirror units charged VBN alone. VBN then did not come back, although
 the diode unit should sink microamps at that gate voltage. A tt sample in the same state showed
 why in the simulation: the model reported 100 uA of drain current in the diode unit while the whole
-macro drew 9 uA from VDD. That state was later traced to the resistor model's false solution
-(see below).
+macro drew 9 uA from VDD. That state matches the resistor model's false solution (see below).
+With the resistor nodes bounded, every tt mismatch sample, 5 and 13 among them, gives a figure.
 
 **Fix.** The replica switch is driven from a second inverter after kick_b, so it opens one gate
 after the feed has closed. The same sample now settles with VBN at 0.385 V.
@@ -223,8 +223,8 @@ Capacitive tap above the stack
 **Cause.** Below the trip the stack carries picoamps and the capacitors set the tap. Their ratio,
 with the well and comparator gate loads, was 1.6 % above a third.
 
-**Fix.** XC3 grew from 21.6 to 22 um square, which puts the capacitive tap about 1 % under the
-stack ratio, so a fast rise releases late rather than early. The tap at release now reads 0.3322
+**Fix.** XC3 grew from 21.6 to 22 um square (3.7 % in area), which by hand calculation puts the
+capacitive tap about 1 % under the stack ratio, so a fast rise releases late rather than early. The tap at release now reads 0.3322
 to 0.3338 at the five corners.
 
 Latch flips in the simulator

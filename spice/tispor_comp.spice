@@ -7,15 +7,15 @@ XMT3 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=4 ad=2.9 as=4.35 pd=21
 XMT4 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ reference unit
 
 * switched hysteresis unit
-* While good the unit is dumped through a replica of the input device instead of joining the
+* While good the unit is dumped through a copy of the input device instead of joining the
 * tail, and the boost is dumped the same way while bad. Each switched node then sits near the
 * tail's potential in both states, so a switch closing onto the tail moves no charge out of it.
 * Charge drawn from the tail lowers the pair's current before the load mirror can follow, and
 * that turned a slow rise through the rising threshold back to bad several times.
-XMH hyst_src VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ reference unit, a fifth of the tail for about 60 mv of hysteresis
+XMH hyst_src VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ reference unit, a quarter of the tail, 67 to 72 mv of hysteresis at the five corners
 XSB hyst_src hyst_b diode VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, holds the bad decision
 XSG hyst_src HYST hyst_dump VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, dumps the unit while good
-XSD VSS INN hyst_dump hyst_dump sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica of the input device in its own n-well, holds hyst_dump near the tail
+XSD VSS INN hyst_dump hyst_dump sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter-width copy of the input device in its own n-well, holds hyst_dump near the tail
 
 * fall-rate boost
 * The replica holds xbn at a tenth of a unit of rest current, so the boost grows from the
@@ -40,7 +40,7 @@ XBT4 boost_tail BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 XBT5 boost_tail BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
 XBS boost_tail HYST tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, open while bad so the hysteresis keeps its share
 XBSW boost_tail hyst_b boost_dump VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, dumps the tail boost while bad
-XBSD VSS INN boost_dump boost_dump sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica of the input device in its own n-well, holds boost_dump near the tail
+XBSD VSS INN boost_dump boost_dump sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter-width copy of the input device in its own n-well, holds boost_dump near the tail
 
 * fall feed-forward
 * A quarter unit of the boost goes to the side that holds reset while the decision is good.

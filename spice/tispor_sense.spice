@@ -25,9 +25,9 @@ XM2 VSENSE VSENSE mid mid sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=1
 XM3 VSS VSS VSENSE VSENSE sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal to xm1 for a ratio of three
 
 * capacitive divider matched to the stack
-XC1 top mid sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 $ c2 plus the mid well
-XC2 mid VSENSE sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ about c3, sized with it for the capacitive tap
-XC3 VSENSE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 0.97 pf, puts the capacitive tap about 1 % under the stack so a fast rise releases late, never early
+XC1 top mid sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 $ sized with xc2 and xc3 for the capacitive tap
+XC2 mid VSENSE sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ sized with xc1 and xc3 for the capacitive tap
+XC3 VSENSE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 0.97 pf, at 21.6 um the capacitive tap read 0.3385 and fast rises released early
 
 * n-well to substrate, estimated until extraction
 Cwell_mid mid VSS 12f

@@ -72,7 +72,7 @@ The table is printed by `tclsh scripts/results.tcl` from the values.csv that `si
 | tap ratio at that release | 0.3331 | 0.3338 | 0.3332 | 0.3322 | 0.3328 | ramp, trial 3 |
 | nRST release after READY, 10 us rise, 30 samples (us) | | | | 0 to 4.75 | | ramp, signoff sim --samples 30 |
 
-Trial 3 is the last recorded trial of the option set (see Simulator options). It ran the circuit, options and benches of this revision, but for the function bench's nRST check and the ramp bench's boost measure, both added since.
+The further runs are on the schematic too. Trial 3 is the last recorded trial of the option set (see Simulator options). It ran the circuit, options and benches of this revision, but for the function bench's nRST check and the ramp bench's boost measure, both added since.
 
 ## Use
 
