@@ -125,7 +125,7 @@ Analysis time that ngspice reports for one run (one thread), printed by `tclsh s
 | wake | 132.4 | 128.9 | 151.8 | 121.5 | 138.8 |
 | function | 214.6 | 210.9 | 262.0 | 200.3 | 289.1 |
 
-function and wake take more than 2 minutes of one core, which is on signoff/pending. `.ci/run` on a clean clone of this revision took 29 min 55 s on eight cores: 674 s for the rows and 1,120 s for the planted faults, most of it in the hysteresis fault, whose chattering comparator keeps each thresholds run busy for about 5 minutes.
+function and wake take more than 2 minutes of one core, which is on signoff/pending. `.ci/run` on a clean clone of this revision took 30 min 38 s on eight cores (29 min 55 s on the revision before, whose circuit differs only in comments): 659 s for the rows and 1,178 s for the planted faults, most of it in the hysteresis fault, whose chattering comparator keeps each thresholds run busy for about 5 minutes.
 
 ## Records
 
