@@ -1,7 +1,12 @@
 CONFIG := signoff/tispor.toml
 RUN := build/signoff/tispor.sim.powerup/spec/powerup/tt/run.log
 
-.PHONY: all powerup test tolerance clean
+# the drawn core: one Magic script a block, each run in a folder of its own
+DRAWN := tispor_vref
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all powerup test tolerance layout clean
 
 all: powerup
 
@@ -20,6 +25,15 @@ tolerance:
 	  echo "build/tolerance/tispor_tight.toml $$bench tight"; \
 	done | xargs -P 4 -L 1 sh -c 'signoff sim $$0 $$1 --corner tt --samples 0 > build/tolerance/$$1.$$2.log 2>&1' && \
 	tclsh scripts/tolerance.tcl report $$benches | tee build/tolerance/report.txt
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/common.tcl
+	@rm -rf build/layout/$* && mkdir -p build/layout/$* build/gds
+	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl > magic.log 2>&1 < /dev/null
+	@grep '^magic drc' build/layout/$*/magic.log
+	@test -s build/layout/$*/$*.gds || { echo "no GDS from layout/$*.tcl, see build/layout/$*/magic.log" >&2; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 clean:
 	rm -rf build
