@@ -61,12 +61,18 @@ proc figures {log} {
 proc prepare {} {
     global work
     file mkdir $work
-    set config [read_file signoff/tispor.toml]
-    if {![regexp {options = "([^"]*)"} $config -> options]} {
-        error "no options line in signoff/tispor.toml"
+    set spice [read_file signoff/spice.toml]
+    if {![regexp {options = "([^"]*)"} $spice -> options]} {
+        error "no options line in signoff/spice.toml"
     }
     regsub {reltol=\S+\s*} $options {} options
-    set config [string map [list "options = \"$options\"" "options = \"$options reltol=1e-4\""] $config]
+    set spice [string map [list "options = \"$options\"" "options = \"$options reltol=1e-4\""] $spice]
+    write_file $work/spice_tight.toml $spice
+    set config [read_file signoff/tispor.toml]
+    if {[string first {"signoff/spice.toml"} $config] < 0} {
+        error "signoff/tispor.toml does not include signoff/spice.toml"
+    }
+    set config [string map [list {"signoff/spice.toml"} "\"$work/spice_tight.toml\""] $config]
     set benches {}
     foreach {match bench} [regexp -all -inline {deck = "bench/([a-z_]+)\.sp"} $config] {
         write_file $work/$bench.sp [tighten_deck [read_file bench/$bench.sp]]
