@@ -1,24 +1,37 @@
-CONFIG := signoff/tispor.toml
-RUN := build/signoff/tispor.sim.powerup/spec/powerup/tt/run.log
-
 # the drawn core: one Magic script a block, each run in a folder of its own
 DRAWN := tispor_vref
+CONFIG := signoff/tispor.toml
+# the drawn blocks' own configurations run first, the whole macro last
+CONFIGS := $(DRAWN:%=signoff/%.toml) $(CONFIG)
+RUN := build/signoff/tispor.sim.powerup/spec/powerup/tt/run.log
+
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all powerup test tolerance layout clean
+.PHONY: all powerup test tolerance layout plots clean
 
 all: powerup
 
-powerup:
+powerup: layout
 	signoff sim $(CONFIG) powerup --corner tt
 	@grep '^event' $(RUN)
 
-test:
-	signoff run $(CONFIG)
+# every configuration runs, and the target fails if any of them neither passes nor stays open
+test: layout
+	@mkdir -p build/test; failed=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/test/$$name.log 2>&1; \
+	  cat build/test/$$name.log; \
+	  case "$$(tail -n 1 build/test/$$name.log)" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) failed="$$failed $$name" ;; \
+	  esac; \
+	done; \
+	if [ -n "$$failed" ]; then echo "not passed:$$failed" >&2; exit 1; fi
 
 # every bench at tt with the configured options and again with reltol=1e-4 and a quarter of each maximum step
-tolerance:
+tolerance: layout
 	@benches="$$(tclsh scripts/tolerance.tcl prepare)" && \
 	for bench in $$benches; do \
 	  echo "$(CONFIG) $$bench default"; \
@@ -34,6 +47,9 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl
 	@grep '^magic drc' build/layout/$*/magic.log
 	@test -s build/layout/$*/$*.gds || { echo "no GDS from layout/$*.tcl, see build/layout/$*/magic.log" >&2; exit 1; }
 	cp build/layout/$*/$*.gds $@
+
+plots: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(DRAWN:%=build/gds/%.gds) doc/plots
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ units microns
 load tispor_vref
 
 # mirror unit, four fingers of 5 um
-set p [lay::mos XMP sky130_fd_pr__pfet_01v8 0 22 5 5 4 viagb 100]
+set p [lay::mos XMP sky130_fd_pr__pfet_01v8 0 13.5 5 5 4 viagb 100]
 lassign [dict get $p diff] px0 py0 px1 py1
 lassign [dict get $p gate] gx0 gy0 gx1 gy1
 lassign [dict get $p ring] rx0 ry0 rx1 ry1

@@ -1,0 +1,38 @@
+"""Draws a PNG of each drawn block from its GDS with KLayout's Python module.
+
+usage: $PYTHON_EXE scripts/layout_png.py build/gds/CELL.gds ... OUTDIR
+"""
+import os
+import sys
+
+import klayout.lay as lay
+
+LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+
+def draw(gds, png):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(gds, True)
+    view.load_layer_props(LAYERS)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 800, 800)
+
+
+def main():
+    if len(sys.argv) < 3:
+        sys.exit(__doc__)
+    out = sys.argv[-1]
+    os.makedirs(out, exist_ok=True)
+    for gds in sys.argv[1:-1]:
+        if not os.path.isfile(gds):
+            sys.exit(f"missing {gds}")
+        cell = os.path.splitext(os.path.basename(gds))[0]
+        draw(gds, os.path.join(out, f"{cell}.png"))
+        print(f"{out}/{cell}.png")
+
+
+if __name__ == "__main__":
+    main()
