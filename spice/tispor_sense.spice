@@ -29,8 +29,4 @@ XC1 top mid sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 $ sized with xc2 and xc3 fo
 XC2 mid VSENSE sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ sized with xc1 and xc3 for the capacitive tap
 XC3 VSENSE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 0.97 pf, at 21.6 um the capacitive tap read 0.3385 and fast rises released early
 
-* n-well to substrate, estimated until extraction
-Cwell_mid mid VSS 12f
-Cwell_tap VSENSE VSS 12f
-
 .ends tispor_sense
