@@ -18,7 +18,10 @@ def draw(gds, png):
     view.load_layer_props(LAYERS)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 800, 800)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    width = 800
+    height = max(200, int(width * box.height() / box.width()))
+    view.save_image(png, width, height)
 
 
 def main():
