@@ -7,13 +7,20 @@ Vsup vdd 0 pwl(0 0 10u {vdd})
 Bbias vbp 0 i = 10n * (temper + 273.15) / 300.15
 Xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* INP from 15 mV above INN to 15 mV below at 0.1 mV/ms once the bias has settled, with the
-* decision held good (HYST low) and PD low. A fifth of this rate moved the trip by 0.02 mV
-* at tt on the extracted netlist.
+* INP starts 40 mV above INN, where the decision is good whatever its start, then falls from
+* 15 mV above INN to 15 mV below at 0.1 mV/ms and rises back to 40 mV above at the same rate,
+* with PD low. A fifth of this rate moved the falling
+* trip by 0.02 mV at tt on the extracted netlist.
 Vinn inn 0 0.46
-Vinp inp 0 pwl(0 0.475 1m 0.475 301m 0.445)
-Vhyst hyst 0 0
+Vinp inp 0 pwl(0 0.5 1m 0.5 2m 0.475 302m 0.445 852m 0.5)
 Vpd pd 0 0
+
+* HYST follows the decision through two inverters, as the output block's Schmitt trigger
+* gives it, low while good
+Xhyst_inv_p hyst_b gain vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhyst_inv_n hyst_b gain 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhyst_buf_p hyst hyst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhyst_buf_n hyst hyst_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 Xdut vdd 0 pd vbp boost inp inn hyst out tispor_comp
 
@@ -31,13 +38,13 @@ Xgain_boost_a gain boost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.
 Xgain_boost_b gain boost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
-save v(vdd) v(inp) v(inn) v(out) v(gain) v(xdut.tail) v(xdut.diode) v(vbp)
-tran 10u 301m 0 50u
+save v(vdd) v(inp) v(inn) v(out) v(gain) v(hyst) v(xdut.tail) v(xdut.diode) v(vbp)
+tran 10u 852m 0 50u
 
 * trip where the gain stage's output rises through half of VDD
 let gap = v(gain) - 0.5 * v(vdd)
 let ttrip = 1e99
-meas tran ttrip when gap=0 rise=1 from=1m
+meas tran ttrip when gap=0 rise=1 from=2m
 if ttrip > 1e98
   echo "the gain stage did not switch"
   rusage time
@@ -48,19 +55,31 @@ meas tran inn_trip find v(inn) at=$&ttrip
 let falling_offset_mv = 1000 * (inp_trip - inn_trip)
 print falling_offset_mv
 
+* rising trip, where the gain stage's output falls through half of VDD again
+let trise = 1e99
+meas tran trise when gap=0 fall=1 from=302m
+if trise > 1e98
+  echo "the gain stage did not switch back"
+  rusage time
+  quit
+end
+meas tran inp_rise find v(inp) at=$&trise
+let hyst_mv = 1000 * (inp_rise - inp_trip)
+print hyst_mv
+
 * operating point at the trip
 meas tran out_trip find v(out) at=$&ttrip
 meas tran diode_trip find v(xdut.diode) at=$&ttrip
 meas tran tail_trip find v(xdut.tail) at=$&ttrip
 let vsd = v(vdd) - v(xdut.tail)
 meas tran tail_vsd find vsd at=$&ttrip
-meas tran out_good find v(out) at=1m
-meas tran vbp_v find v(vbp) at=1m
+meas tran out_good find v(out) at=2m
+meas tran vbp_v find v(vbp) at=2m
 
 * the same offset read where OUT itself crosses half of VDD
 let half = v(out) - 0.5 * v(vdd)
 let thalf = 1e99
-meas tran thalf when half=0 fall=1 from=1m
+meas tran thalf when half=0 fall=1 from=2m
 if thalf < 1e98
   meas tran inp_half find v(inp) at=$&thalf
   let offset_half_vdd_mv = 1000 * (inp_half - inn_trip)

@@ -25,8 +25,14 @@ Xl_nrst nrst 0 0 vload vload nrst_load sky130_fd_sc_hd__inv_1
 Xl_bod bod 0 0 vload vload bod_load sky130_fd_sc_hd__inv_1
 Xl_ready ready 0 0 vload vload ready_load sky130_fd_sc_hd__inv_1
 
+* copy of the boost diode XBP, driven at BOOST, because the extracted comparator has no
+* device names to probe
+Eboost boost_copy 0 xdut.boost 0 1
+Vboost_probe vdd boost_source 0
+Xboost_copy boost_copy boost_copy boost_source vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .control
-save v(vdd) v(nrst) v(ready) v(xdut.vsense) v(xdut.vref) @m.xdut.xcomp.xbp.msky130_fd_pr__pfet_01v8[id]
+save v(vdd) v(nrst) v(ready) v(xdut.vsense) v(xdut.vref) i(vboost_probe)
 tran 0.1u $&tstop 0 2u
 let vhalf = 0.5*v(vdd)
 let gap = v(nrst) - vhalf
@@ -124,7 +130,7 @@ if ttrip < 1e98
     let assert_delay_us = (tassert - ttrip)*1e6
     echo "assert_delay_us = $&assert_delay_us"
   end
-  let boost = abs(@m.xdut.xcomp.xbp.msky130_fd_pr__pfet_01v8[id])*1e9
+  let boost = abs(i(vboost_probe))*1e9
   meas tran boost_trip find boost at=$&ttrip
   echo "iboost_na = $&boost_trip"
 end

@@ -27,6 +27,15 @@ Xl_nrst nrst 0 0 vload vload nrst_load sky130_fd_sc_hd__inv_1
 Xl_bod bod 0 0 vload vload bod_load sky130_fd_sc_hd__inv_1
 Xl_ready ready 0 0 vload vload ready_load sky130_fd_sc_hd__inv_1
 
+* copies of the tap's lower stack device and capacitor
+* The drawn sense is simulated from its extraction, whose devices have no names to probe, so
+* a buffered copy of VSENSE drives one of each and their currents stand for XM3's and XC3's.
+Etap tap_copy 0 xdut.vsense 0 1
+Vstack_probe tap_copy stack_source 0
+Xstack_copy 0 0 stack_source stack_source sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Vcap_probe tap_copy cap_top 0
+Xcap_copy cap_top 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 .control
 save v(vdd) v(nrst)
 tran 1u $&tstop 0 2u
@@ -77,7 +86,7 @@ alterparam vback = $&vback
 alterparam vend = $&vend
 alterparam slope = 1
 reset
-save v(vdd) v(nrst) v(xdut.vsense) v(xdut.vref) v(xdut.xcomp.tail) @m.xdut.xsense.xm3.msky130_fd_pr__pfet_01v8[id]
+save v(vdd) v(nrst) v(xdut.vsense) v(xdut.vref) v(xdut.xcomp.tail) i(vstack_probe) i(vcap_probe)
 tran 1u $&tstop 0 100u
 let gap = v(nrst) - 0.5*v(vdd)
 
@@ -118,8 +127,8 @@ if tf < 1e98
   meas tran ratio find tap at=$&tf
   echo "tap_ratio = $&ratio"
 * taken 2 ms ahead of the trip, before the comparator's switching kicks the tap
-  let istack = abs(@m.xdut.xsense.xm3.msky130_fd_pr__pfet_01v8[id])
-  let icap = @c.xdut.xsense.xc3.c1[capacitance]*abs(deriv(v(xdut.vsense)))
+  let istack = abs(i(vstack_probe))
+  let icap = abs(i(vcap_probe))
   let tcheck = tf - 2e-3
   meas tran istack_trip find istack at=$&tcheck
   meas tran icap_trip find icap at=$&tcheck

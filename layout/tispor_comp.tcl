@@ -216,7 +216,7 @@ set nfet sky130_fd_pr__nfet_01v8
 set ref [comp::fet XREF $pfet 0 0 5 5 20 top 1]
 lassign [dict get $ref ring] rx0 ry0 rx1 ry1
 comp::channel c0 [expr {$ry1 + 0.9}] {VBP}
-set bottom1 [comp::channel c1 [expr {$ry0 - 0.3}] {VDD tail hyst_src VBP HYST hyst_b INP INN PD}]
+set bottom1 [comp::channel c1 [expr {$ry0 - 0.3}] {VDD tail hyst_src VBP HYST hyst_b PD INN INP}]
 set units {}
 foreach unit {tail tail hyst_src tail tail} { lappend units VDD $unit VDD $unit }
 comp::hookup $ref [concat $units VDD] c1 {VBP} c0
@@ -229,7 +229,7 @@ set top [expr {$bottom1 - 0.3}]
 lassign [lay::layerbox [lay::device $pfet w 10 l 1 nf 6 topc 1 botc 0 doverlap 0] locali] - py0 - py1
 set y2 [expr {$top - ($py1 - $py0)}]
 set bottom2 [comp::channel c2 [expr {$y2 - 0.3}] \
-    {VDD tail hyst_src hyst_dump boost_dump boost_tail boost_lead hyst_b diode OUT BOOST boost_bias VSS {fall boost_rep}}]
+    {VDD tail hyst_src hyst_dump boost_dump boost_tail boost_lead diode OUT BOOST boost_bias VSS hyst_b {fall boost_rep}}]
 set x 26.0
 
 # feed of the boost replica
