@@ -39,7 +39,19 @@ Xgain_boost_b gain boost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.
 
 .control
 save v(vdd) v(inp) v(inn) v(out) v(gain) v(hyst) v(xdut.tail) v(xdut.diode) v(vbp)
+* step budget
+* A comparator whose hysteresis acts the wrong way sits in a limit cycle at its trip and
+* would step for hours, so the run stops after 50,000 points, about three times what a
+* working comparator takes. A run cut short prints no figure.
+stop after 50000
 tran 10u 852m 0 50u
+let points = length(time)
+let tend = time[points - 1]
+if tend < 0.85
+  echo "the step budget ran out at $&tend s"
+  rusage time
+  quit
+end
 
 * trip where the gain stage's output rises through half of VDD
 let gap = v(gain) - 0.5 * v(vdd)
