@@ -12,24 +12,26 @@ namespace eval bias {
     variable gap 0.3
     variable equal {}
     variable span {}
-    # switching nets never run beside high-impedance analog nets on a neighbouring track or riser
-    variable noisy {PD pdb RUN kick kick_b kick_late kick_stack running running_b running_stack run_stack sense_inv}
-    variable quiet {sense sense_gate sense_top sense_hyst stalled stall_* sense_ref_*}
+    # Switching nets never run beside the high-impedance detector nets on a neighbouring track
+    # or riser. In the first cut running_b beside sense coupled 11 fF into it and made the
+    # detector and the run logic oscillate at ss_cross.
+    variable switching {PD pdb RUN kick kick_b kick_late kick_stack running running_b running_stack run_stack sense_inv}
+    variable sensitive {sense sense_gate sense_top sense_hyst stalled stall_* sense_ref_*}
 }
 
 proc bias::class {net} {
-    variable noisy
-    variable quiet
-    if {$net in $noisy} { return noisy }
-    foreach pattern $quiet { if {[string match $pattern $net]} { return quiet } }
+    variable switching
+    variable sensitive
+    if {$net in $switching} { return switching }
+    foreach pattern $sensitive { if {[string match $pattern $net]} { return sensitive } }
     return plain
 }
 
 proc bias::snap {v} { expr {round($v * 200.0) / 200.0} }
 
-proc bias::row {name type dir args} {
+proc bias::row {name type dir} {
     variable rows
-    lappend rows [dict merge [dict create name $name type $type dir $dir align bottom items {} cursor 0] $args]
+    lappend rows [dict create name $name type $type dir $dir items {} cursor 0]
 }
 
 proc bias::current {key} {
@@ -176,46 +178,40 @@ proc bias::mos {inst kind w l nf nets gate args} {
         }
     }
 
-    set item [dict create kind mos type $kind rail $rail inst $inst \
+    set item [dict create kind mos type $kind \
         w [expr {$rx1 - $rx0}] h [expr {$ry1 - $ry0}] \
         cells [list [list $inst $cell 0 0]] rects $rects vias {} pins $pins]
     return [bias::shift $item [expr {-$rx0}] [expr {-$ry0}]]
 }
 
 # Bounds of one resistor node: an off pfet above or below an off nfet with their drains on one
-# vertical, so a single metal2 line takes both to the node's channel.
-proc bias::bound {node withn dir} {
-    variable gap
-    set up [expr {$dir eq "up"}]
-    set far [expr {$up ? "down" : "up"}]
-    set p [bias::mos Xbound_${node}_p p 0.42 0.5 1 [list VDD $node] VDD dir $far]
-    set n [bias::mos Xbound_${node}_n n 0.42 0.5 1 [list VSS $node] VSS dir $far ringpin 0]
-    set space 0.6
-    if {$up} {
-        set n [bias::shift $n 0 [expr {[dict get $p h] + $space}]]
-        set top [expr {[dict get $n h] + [dict get $p h] + $space}]
+# vertical, so a single metal2 line takes both to the node's channel
+proc bias::bound {node chain number withn dir} {
+    set far [expr {$dir eq "up" ? "down" : "up"}]
+    set p [bias::mos Xbound_${chain}_up_$number p 0.42 0.5 1 [list VDD $node] VDD dir $far]
+    set n [bias::mos Xbound_${chain}_down_$number n 0.42 0.5 1 [list VSS $node] VSS dir $dir]
+    set height [expr {[dict get $n h] + [dict get $p h] + 0.6}]
+    if {$dir eq "up"} {
+        set n [bias::shift $n 0 [expr {[dict get $p h] + 0.6}]]
     } else {
-        set p [bias::shift $p 0 [expr {[dict get $n h] + $space}]]
-        set top [expr {[dict get $n h] + [dict get $p h] + $space}]
+        set p [bias::shift $p 0 [expr {[dict get $n h] + 0.6}]]
     }
     set pins {}
-    set vias {}
     foreach pin [dict get $p pins] {
         lassign $pin net x y kind
         lappend pins [list $net $x $y $kind [expr {$net eq $node ? $dir : $far}]]
     }
-    set cells [dict get $p cells]
-    set rects [dict get $p rects]
+    set item [dict create kind bound w [dict get $p w] h $height \
+        cells [dict get $p cells] rects [dict get $p rects] vias {} pins $pins]
     if {$withn} {
         foreach pin [dict get $n pins] {
             lassign $pin net x y
-            lappend vias [list via1 $x $y]
+            if {$net eq $node} { dict lappend item vias [list via1 $x $y] } else { dict lappend item pins $pin }
         }
-        lappend cells {*}[dict get $n cells]
-        lappend rects {*}[dict get $n rects]
+        dict lappend item cells {*}[dict get $n cells]
+        dict lappend item rects {*}[dict get $n rects]
     }
-    return [dict create kind bound inst $node w [dict get $p w] h $top \
-        cells $cells rects $rects vias $vias pins $pins]
+    return $item
 }
 
 # The twenty segments and a dummy at each end in one generated array, every bar in the same
@@ -294,7 +290,7 @@ proc bias::resistors {} {
         }
     }
     lappend pins [list VSS $bar0 [expr {$ry1 - 0.085}] mc up]
-    set item [dict create kind res inst Xres w [expr {$rx1 - $rx0}] h [expr {$ry1 - $ry0}] \
+    set item [dict create kind res w [expr {$rx1 - $rx0}] h [expr {$ry1 - $ry0}] \
         cells [list [list Xres $cell 0 0]] rects $rects vias $vias pins $pins]
     return [bias::shift $item [expr {-$rx0}] [expr {-$ry0}]]
 }
@@ -316,13 +312,9 @@ proc bias::cap {inst top bottom dir} {
     set x0 [expr {$cx0 - 1.4}]
     set y0 [expr {min($cy0 - 1.4, $ty - 0.3)}]
     set y1 [expr {max($cy1 + 1.4, $ty + 0.3)}]
-    set item [dict create kind cap inst $inst w [expr {$mx1 + 0.2 - $x0}] h [expr {$y1 - $y0}] \
+    set item [dict create kind cap w [expr {$mx1 + 0.2 - $x0}] h [expr {$y1 - $y0}] \
         cells [list [list $inst $cell 0 0]] rects $rects vias $vias pins $pins]
     return [bias::shift $item [expr {-$x0}] [expr {-$y0}]]
-}
-
-proc bias::itemy {row item b0 b1} {
-    expr {[dict get $row align] eq "top" ? $b1 - [dict get $item h] : $b0}
 }
 
 proc bias::gvia {x y} {
@@ -393,9 +385,9 @@ proc bias::build {ports} {
     set risers [dict create]
     set k 0
     set nets [lsort [dict keys $where]]
-    set order [concat [lmap n $nets {expr {[bias::class $n] eq "noisy" ? $n : [continue]}}] VSS VDD \
+    set order [concat [lmap n $nets {expr {[bias::class $n] eq "switching" ? $n : [continue]}}] VSS VDD \
         [lmap n $nets {expr {[bias::class $n] eq "plain" ? $n : [continue]}}] \
-        [lmap n $nets {expr {[bias::class $n] eq "quiet" ? $n : [continue]}}]]
+        [lmap n $nets {expr {[bias::class $n] eq "sensitive" ? $n : [continue]}}]]
     foreach net $order {
         if {[dict exists $risers $net]} continue
         if {[lsearch -exact $ports $net] >= 0 || [dict size [dict get $where $net]] > 1} {
@@ -501,45 +493,44 @@ proc bias::build {ports} {
     }
     set top [bias::snap $y]
 
-    # devices, ring ties and wells
+    # devices, rings tied in local interconnect to a close neighbour, and wells
     set xmax 0
     set wells {}
     for {set r 0} {$r < $nrows} {incr r} {
         set row [lindex $rows $r]
         lassign [lindex $bands $r] b0 b1
+        set groups {}
         set prev {}
-        set well {}
-        set tied 1
         foreach item [dict get $row items] {
             set x [dict get $item x]
-            bias::draw $item $x [bias::itemy $row $item $b0 $b1]
+            bias::draw $item $x $b0
             set xmax [expr {max($xmax, $x + [dict get $item w])}]
             if {[dict get $item kind] ne "mos"} {
-                if {!$tied} { error "a pmos group in row [dict get $row name] has no well contact" }
                 set prev {}
-                set tied 1
                 continue
             }
-            set joined 0
-            if {$prev ne "" && [dict get $prev type] eq [dict get $item type]} {
-                set px [expr {[dict get $prev x] + [dict get $prev w]}]
-                if {$x - $px < 1.0} {
-                    set joined 1
-                    set ly [expr {[dict get $row align] eq "top" ? $b1 - 0.9 : $b0 + 0.6}]
-                    lay::rect locali [bias::snap [expr {$px - 0.1}]] [bias::snap $ly] \
-                        [bias::snap [expr {$x + 0.1}]] [bias::snap [expr {$ly + 0.3}]]
-                }
-            }
-            if {!$joined && !$tied} { error "a pmos group in row [dict get $row name] has no well contact" }
-            if {!$joined} { set tied [expr {[dict get $item type] ne "p"}] }
-            if {[lsearch -index 3 [dict get $item pins] mc] >= 0} { set tied 1 }
-            if {[dict get $item type] eq "p"} {
-                set wx1 [bias::snap [expr {$x + [dict get $item w] + 0.18}]]
-                if {$well eq ""} { set well [list [bias::snap [expr {$x - 0.18}]] $wx1] } else { lset well 1 $wx1 }
+            set px [expr {$prev eq "" ? -1e9 : [dict get $prev x] + [dict get $prev w]}]
+            if {$prev ne "" && [dict get $prev type] eq [dict get $item type] && $x - $px < 1.0} {
+                lay::rect locali [bias::snap [expr {$px - 0.1}]] [bias::snap [expr {$b0 + 0.6}]] \
+                    [bias::snap [expr {$x + 0.1}]] [bias::snap [expr {$b0 + 0.9}]]
+                lset groups end [concat [lindex $groups end] [list $item]]
+            } else {
+                lappend groups [list $item]
             }
             set prev $item
         }
-        if {!$tied} { error "a pmos group in row [dict get $row name] has no well contact" }
+        set well {}
+        foreach group $groups {
+            if {[dict get [lindex $group 0] type] ne "p"} continue
+            set contacts 0
+            foreach item $group {
+                if {[lsearch -index 3 [dict get $item pins] mc] >= 0} { incr contacts }
+            }
+            if {!$contacts} { error "pmos next to [dict get [lindex $group 0] x] in row [dict get $row name] have no well contact" }
+            set wx0 [bias::snap [expr {[dict get [lindex $group 0] x] - 0.18}]]
+            set wx1 [bias::snap [expr {[dict get [lindex $group end] x] + [dict get [lindex $group end] w] + 0.18}]]
+            set well [expr {$well eq "" ? [list $wx0 $wx1] : [list [lindex $well 0] $wx1]}]
+        }
         lappend wells $well
         if {$well ne ""} {
             lay::rect nwell [lindex $well 0] [bias::snap [expr {$b0 - 0.18}]] [lindex $well 1] [bias::snap [expr {$b1 + 0.18}]]
@@ -565,9 +556,7 @@ proc bias::build {ports} {
         if {$r eq "tall"} {
             set py [bias::snap [expr {[lindex $bands $first 0] + $y}]]
         } else {
-            set row [lindex $rows $r]
-            lassign [lindex $bands $r] b0 b1
-            set py [bias::snap [expr {[bias::itemy $row [lindex [dict get $row items] $i] $b0 $b1] + $y}]]
+            set py [bias::snap [expr {[lindex $bands $r 0] + $y}]]
         }
         lassign [dict get $tracks $ch $net] t
         set ty [bias::snap [expr {[lindex $chy $ch] + 0.6 + $t * $pitch}]]
@@ -582,8 +571,13 @@ proc bias::build {ports} {
         lay::via2 $x $ty
         foreach d $drawn {
             lassign $d dch dnet dx dlo dhi
-            if {$dch == $ch && $dnet ne $net && abs($dx - $x) < 0.355 && $lo - 0.25 < $dhi && $hi + 0.25 > $dlo} {
-                error "stubs of $net and $dnet too close at x $x in channel $ch"
+            if {$dch != $ch || abs($dx - $x) >= 0.45 || $lo - 0.25 >= $dhi || $hi + 0.25 <= $dlo} continue
+            if {$dnet ne $net} {
+                if {abs($dx - $x) < 0.355} { error "stubs of $net and $dnet too close at x $x in channel $ch" }
+            } else {
+                # one net's stubs close together are merged where they run side by side
+                lay::rect metal2 [expr {min($x, $dx) - 0.14}] [expr {max($lo, $dlo) - 0.185}] \
+                    [expr {max($x, $dx) + 0.14}] [expr {min($hi, $dhi) + 0.185}]
             }
         }
         lappend drawn [list $ch $net $x $lo $hi]
@@ -641,8 +635,9 @@ bias::put [bias::mos Xkick_switch7 n 0.5 20 1 {kick_s7 VSS} kick]
 set resx 72.0
 bias::row bounds_low x up
 bias::at [expr {$resx - 4.03}]
-foreach node {res_1 sense_res_1 res_3 sense_res_3 res_5 sense_res_5 res_7 sense_res_7 res_9 sense_res_9} {
-    bias::put [bias::bound $node 1 up]
+foreach k {1 3 5 7 9} {
+    bias::put [bias::bound res_$k loop 0$k 1 up]
+    bias::put [bias::bound sense_res_$k sense 0$k 1 up]
 }
 
 # ratio pair, 3x3 around pair_c in a ring of dummies
@@ -733,8 +728,11 @@ bias::put [bias::mos Xkick_vbn p 10 1 4 {VDD kick_vbn_src VDD kick_vbn_src VDD} 
 # bounds of the resistor's upper nodes
 bias::row bounds_high x down
 bias::at [expr {$resx - 4.23}]
-foreach node {pair_source sense_source sense_res_2 res_2 sense_res_4 res_4 sense_res_6 res_6 sense_res_8 res_8} {
-    bias::put [bias::bound $node [expr {![string match *source $node]}] down]
+bias::put [bias::bound pair_source loop 00 0 down]
+bias::put [bias::bound sense_source sense 00 0 down]
+foreach k {2 4 6 8} {
+    bias::put [bias::bound sense_res_$k sense 0$k 1 down]
+    bias::put [bias::bound res_$k loop 0$k 1 down]
 }
 
 set bias::equal {5 6 7 8}
