@@ -17,7 +17,7 @@ meas tran iref_early find i(vout) at=250u
 meas tran iref find i(vout) at=300u
 let iref_na = 1e9 * iref
 print iref_na
-* settled: the last 50 us move the current by this much
+* change over the last 50 us, which shows that the loop has settled
 let iref_drift_pct = 100 * abs(iref - iref_early) / iref
 print iref_drift_pct
 meas tran run_v find v(run) at=300u

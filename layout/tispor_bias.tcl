@@ -3,9 +3,6 @@ drc off
 units microns
 load tispor_bias
 
-# Devices stand in rows. Every terminal that is not its ring's rail rises or falls on metal2 into
-# the channel beside its row, where each net has a metal3 track; nets that meet in more than one
-# channel, and the ports, join on metal4 risers at the left edge.
 namespace eval bias {
     variable rows {}
     variable pitch 0.8
@@ -13,8 +10,8 @@ namespace eval bias {
     variable equal {}
     variable span {}
     # Switching nets never run beside the high-impedance detector nets on a neighbouring track
-    # or riser. In the first cut running_b beside sense coupled 11 fF into it and made the
-    # detector and the run logic oscillate at ss_cross.
+    # or riser. An earlier placement put running_b beside sense, which coupled 11 fF into it,
+    # and the detector and run logic oscillated at ss_cross on the extracted netlist.
     variable switching {PD pdb RUN kick kick_b kick_late kick_stack running running_b running_stack run_stack sense_inv}
     variable sensitive {sense sense_gate sense_top sense_hyst stalled stall_* sense_ref_*}
 }
@@ -103,9 +100,9 @@ proc bias::clear {lo hi blockers need} {
     return [list [bias::snap $best] $bestd]
 }
 
-# A transistor in its own guard ring, gate contacts on top. nets names each source or drain
-# stripe from the left; stripes and a gate on the ring's rail are tied to the ring in local
-# interconnect, every other terminal becomes a pin.
+# A transistor in its own guard ring with gate contacts on top. nets names each source or drain
+# stripe from the left. Stripes and a gate on the ring's rail are tied to the ring in local
+# interconnect, and every other terminal becomes a pin.
 proc bias::mos {inst kind w l nf nets gate args} {
     set opts [dict merge [dict create dir [bias::current dir] ringpin 1] $args]
     set dir [dict get $opts dir]
@@ -153,7 +150,7 @@ proc bias::mos {inst kind w l nf nets gate args} {
         lappend blockers $x
     }
 
-    # ring contact, on a tie of the same edge or well clear of one
+    # ring contact, on a tie of the same edge or clear of all of them
     if {[dict get $opts ringpin]} {
         set edge [expr {$dir eq "up" ? "top" : "bottom"}]
         set best {}
@@ -215,9 +212,9 @@ proc bias::bound {node chain number withn dir} {
 }
 
 # The twenty segments and a dummy at each end in one generated array, every bar in the same
-# orientation. Loop (L) and detector (S) segments alternate as L S S L, so both copies share one
-# centroid. Neighbouring ends of one chain are joined in metal1, ends that straddle the other
-# chain in metal2.
+# orientation. Loop (L) and detector (S) segments follow the pattern L S S L, so both copies
+# share one centroid. Neighbouring ends of one chain are joined in metal1, and ends that
+# straddle the other chain in metal2. The dummies are tied to the guard ring and LVS drops them.
 proc bias::resistors {} {
     set order {D L1 S1 S2 L2 L3 S3 S4 L4 L5 S5 S6 L6 L7 S7 S8 L8 L9 S9 S10 L10 D}
     set cell [lay::device sky130_fd_pr__res_xhigh_po_0p35 l 90 nx [llength $order]]
@@ -248,7 +245,7 @@ proc bias::resistors {} {
     }
     lappend ends [list VSS top 0] [list VSS bottom 0] [list VSS top 21] [list VSS bottom 21]
 
-    # terminals: met1 spans y t0..t1 at the top, mirrored at the bottom
+    # terminal metal1 spans y t0 to t1 at the top, mirrored at the bottom
     set t1 $my1
     set t0 [expr {$my1 - 2.105}]
     set nodes [dict create]
@@ -295,8 +292,9 @@ proc bias::resistors {} {
     return [bias::shift $item [expr {-$rx0}] [expr {-$ry0}]]
 }
 
-# MIM capacitor, top plate (sense) on metal4 and bottom plate (VSS) on its own metal3 strip.
-# Any other metal3 must stay 1.34 um from the MIM, so the item carries that margin.
+# MIM capacitor with the top plate taken out on metal4 and the bottom plate on its own metal3
+# strip. Any other metal3 must stay 1.34 um from the MIM (capm.11), so the item carries that
+# margin on every side.
 proc bias::cap {inst top bottom dir} {
     set cell [lay::device sky130_fd_pr__cap_mim_m3_1 w 3 l 3]
     lassign [lay::layerbox $cell metal3] mx0 my0 mx1 my1
@@ -339,9 +337,11 @@ proc bias::draw {item x0 y0} {
     }
 }
 
-# Places the rows, assigns tracks and draws everything. equal lists channels that must share
-# one height; span is {first last item x}: a tall item beside rows first to last, whose inner
-# channels then stop short of it.
+# Every terminal that is not on its ring's rail is taken on metal2 into the channel above or
+# below its row, where each net has a metal3 track. Nets found in more than one channel, and the
+# ports, are joined by metal4 risers at the left edge. Channels listed in equal get one height.
+# span holds {first last item x}, a tall item placed beside rows first to last, and the channels
+# between those rows stop short of it.
 proc bias::build {ports} {
     variable rows
     variable pitch
@@ -353,7 +353,7 @@ proc bias::build {ports} {
     set tallx 1e9
     if {$span ne ""} { lassign $span first last tall tallx }
 
-    # pins into channels: channel r lies under row r
+    # pins into channels, channel r lying under row r
     set stubs {}
     for {set r 0} {$r < $nrows} {incr r} {
         set i 0
@@ -468,7 +468,7 @@ proc bias::build {ports} {
         set ntrack [llength $used]
         set below [expr {$ch > 0 ? [dict get [lindex $rows [expr {$ch - 1}]] type] : ""}]
         set above [expr {$ch < $nrows ? [dict get [lindex $rows $ch] type] : ""}]
-        set least [expr {$below ne $above || $below eq "x" ? 1.4 : 0.6}]
+        set least [expr {$below eq "" || $above eq "" ? 0 : $below ne $above || $below eq "x" ? 1.4 : 0.6}]
         lappend heights [expr {max($least, $ntrack * $pitch + 0.4)}]
     }
     set h 0
@@ -665,15 +665,15 @@ bias::put [bias::mos Xdummy_34 n 4 4 1 $dummy VSS]
 bias::row pair_4 n down
 foreach k {0 1 2 3 4} { bias::put [bias::mos Xdummy_4$k n 4 4 1 $dummy VSS] }
 
-# run detector, its sense node kept inside one channel
-bias::row detector_n n up
-bias::put [bias::mos Xsense_inv_n n 0.42 2 1 {VSS sense_inv} sense]
-bias::put [bias::mos Xpd_sense n 0.42 0.5 1 {VSS sense} PD]
-bias::put [bias::mos Xsense_pair n 4 4 1 {sense sense_source} VBN]
-bias::put [bias::mos Xsense_ref_1 n 4 4 1 {sense_gate sense_ref_1} VBN]
-bias::put [bias::mos Xsense_ref_2 n 4 4 1 {sense_ref_1 sense_ref_2} VBN]
-bias::put [bias::mos Xsense_ref_3 n 4 4 1 {sense_ref_2 sense_ref_3} VBN]
-bias::put [bias::mos Xsense_ref_4 n 4 4 1 {sense_ref_3 VSS} VBN]
+# run detector beside the top dummies, its sense node kept inside one channel
+bias::at 31.0
+bias::put [bias::mos Xsense_inv_n n 0.42 2 1 {VSS sense_inv} sense dir up]
+bias::put [bias::mos Xpd_sense n 0.42 0.5 1 {VSS sense} PD dir up]
+bias::put [bias::mos Xsense_pair n 4 4 1 {sense sense_source} VBN dir up]
+bias::put [bias::mos Xsense_ref_1 n 4 4 1 {sense_gate sense_ref_1} VBN dir up]
+bias::put [bias::mos Xsense_ref_2 n 4 4 1 {sense_ref_1 sense_ref_2} VBN dir up]
+bias::put [bias::mos Xsense_ref_3 n 4 4 1 {sense_ref_2 sense_ref_3} VBN dir up]
+bias::put [bias::mos Xsense_ref_4 n 4 4 1 {sense_ref_3 VSS} VBN dir up]
 bias::row detector_p p down
 bias::put [bias::mos Xsense_inv_p p 0.42 0.5 1 {VDD sense_inv} sense]
 bias::put [bias::cap Xsense_cap sense VSS down]
@@ -736,7 +736,7 @@ foreach k {2 4 6 8} {
 }
 
 set bias::equal {5 6 7 8}
-set bias::span [list 4 13 [bias::resistors] $resx]
+set bias::span [list 4 12 [bias::resistors] $resx]
 bias::build {VDD VSS PD VBP VBN RUN}
 
 lay::finish tispor_bias {VDD VSS PD VBP VBN RUN}
