@@ -1,5 +1,5 @@
 # the drawn core: one Magic script a block, each run in a folder of its own
-DRAWN := tispor_vref tispor_sense tispor_comp
+DRAWN := tispor_vref tispor_sense tispor_comp tispor_bias
 CONFIG := signoff/tispor.toml
 # the drawn blocks' own configurations run first, the whole macro last
 CONFIGS := $(DRAWN:%=signoff/%.toml) $(CONFIG)
