@@ -6,7 +6,9 @@ The plan was reviewed before any design work, a second review of the plan added 
 G5). The table keeps each finding with its failing case, its severity, the fix as built and the
 test or run that covers it. Results come from the named bench on the schematic (estimated wire
 loads, junction areas) at the five corners of the lock, from the trials and mismatch runs that
-the README names, unless the entry says otherwise.
+the README names, unless the entry says otherwise. The entries L1 to L8 are findings met while the
+core was drawn and simulated from its extraction. Their results come from signoff run on each
+block's own configuration and from signoff/tispor.toml with the four drawn blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -239,3 +241,64 @@ the README names, unless the entry says otherwise.
      - The bound runs from the later of PD's last fall and VDD reaching 1.71 V.
      - function, a 5 us PD pulse at about 1.2 V on the 1 ms rise, READY expected from 100 us after
        the rise ends. 0 errors at the five corners in signoff run. Met.
+   * - L1
+     - An offset in the comparator's input pair from a process gradient moves the falling
+       threshold of every part.
+     - serious
+     - Common-centroid pair (dummy, INP, INN, INN, INP, dummy) in one n-well tied to ``tail``,
+       every finger in one orientation, wired from one list in layout/tispor_comp.tcl.
+     - comp_offset on the extracted comparator: 1.5 to 2.4 mV at the five corners (limit 5 mV).
+       falling_threshold_mismatch over the 30 tt samples with the core extracted (README).
+   * - L2
+     - A gradient across the 1:8 ratio pair moves the reference current and with it VREF and the
+       timer.
+     - serious
+     - 3 x 3 common centroid with the unit diode in the centre, a full ring of 16 shorted dummies,
+       even row pitch. Mirror units interdigitated AABBBBAA, resistor chains interleaved L S S L with
+       end dummies.
+     - reference_current on the extracted reference: 7.9 to 13.6 nA at the five corners (limit 7
+       to 14 nA).
+   * - L3
+     - A finger of the input pair wired to the other input would pass a simulation of the
+       schematic.
+     - serious
+     - LVS of each drawn block against its schematic in its own configuration.
+     - Planted fault input_finger_swapped (one finger's gate on INN), caught by LVS in
+       signoff/tispor_comp.toml.
+   * - L4
+     - Faults planted in the schematic no longer reach a simulation once the block is extracted.
+     - moderate
+     - The hysteresis and sense-tap faults patch the layout script and the schematic together, so
+       LVS still passes under the fault, and are judged on the blocks' own short benches.
+     - hysteresis_wrong_side caught by comp_hysteresis, sense_tap_moved by sense_tap_ratio (0.667).
+   * - L5
+     - Switching wires beside high-impedance nodes (the run detector's ``sense``, the mirror gate
+       ``diode``, INP) flip decisions that the schematic holds.
+     - serious
+     - Switching nets are kept off the tracks and lanes beside those nodes (doc/failures.rst,
+       Run detector oscillating when extracted, Decision flipping back at the rising trip).
+     - The ramp bench's slow rise releases once at every corner with the core extracted.
+   * - L6
+     - The pair's n-well and the wiring slow the comparator on a fast fall, and VREF sags while
+       VBP lags VDD.
+     - serious
+     - lvt devices narrowed to 0.9 um (trip about 18 mV higher). A 1.5 pF VREF capacitor met the
+       fall but broke droop recovery and was taken out.
+     - reset_hold with the core extracted: nRST low at 1.188 V (ff_hot) and 1.197 V (ff_cross) on
+       the 10 us fall, missed, on signoff/pending with its three attempts.
+   * - L7
+     - After a wake-up at ss_cross the loop and VREF settle as slowly as the timer, so BOD pulses at
+       READY.
+     - serious
+     - Timer capacitor 28 um. A wider kick replica removed the pulse but put READY at 110 us at
+       ss_cold.
+     - ready_no_bod with the core extracted: missed at ss_cross, on signoff/pending with its
+       attempts.
+   * - L8
+     - Magic's extraction puts about 43 fF across each 22 um MIM capacitor on top of the kit's
+       model.
+     - minor
+     - The three sense capacitors carry the same excess, so the tap does not move. Noted in
+       doc/layout.rst.
+     - sense_tap_ratio 0.3333 at the five corners on the extracted sense.
+

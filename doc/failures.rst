@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the circuit was brought up on the schematic, with its cause
-and the fix that was built. Figures come from the named bench on the schematic.
+Each entry is a failure met while the circuit was brought up, with its cause and the fix that was
+built. Figures come from the named bench on the schematic, except in the entries from Generator
+units onwards, which were met with the core drawn and say which netlist gave them.
 
 Reference overshoot at wake-up
 ------------------------------
@@ -251,4 +252,89 @@ holds with chgtol 1e-17 or a 1 us step and flips without them.
 every bench in signoff/tispor.toml: chgtol 1e-17, below the charge of the smallest latch node,
 reltol 1e-4, and a maximum step of 2 us in every bench that holds a latch state (the slow sweeps
 of the thresholds bench take 100 us with READY high and the latches open).
+
+Generator units
+---------------
+
+**Failure.** The first transistors placed from a Magic script were about a hundredth of their size,
+and Magic reported "Mcon width must be at least 0.17um" for every contact.
+
+**Cause.** The script had set Magic's units to microns before calling the kit's generator, which
+draws in Magic's own units.
+
+**Fix.** layout/common.tcl sets the default units around each generator call and microns again
+afterwards.
+
+Run detector oscillating when extracted
+---------------------------------------
+
+**Failure.** The first placement of the current reference passed DRC and LVS, but its block bench
+on the extracted netlist never finished at ss_cross: 60 us took 460 s of one core.
+
+**Cause.** ``running_b`` and ``sense_gate`` ran beside the run detector's high-impedance ``sense``
+node and coupled 11 and 14 fF into it, against its 18 fF capacitor, so the detector oscillated.
+
+**Fix.** The script keeps switching nets off the tracks next to the detector's nodes. The largest
+coupling onto ``sense`` is now 3.1 fF.
+
+Decision flipping back at the rising trip
+-----------------------------------------
+
+**Failure.** With the comparator extracted, the ramp bench at tt released nRST on the slow 10 ms
+rise, asserted it again 0.18 us later and released it 0.4 us after that (reset_hold 100 %).
+
+**Cause.** When the decision turned good, ``hyst_b`` rose by the full supply and ``HYST`` fell.
+The metal2 lane of ``hyst_b`` ran beside the mirror gate ``diode`` (2.0 fF) and that of ``HYST``
+beside INP (1.5 fF). The mirror gate jumped 20 mV, the load mirror pulled OUT back down, and
+VSENSE dropped 0.9 mV, so the gain stage switched back before the loop settled.
+
+**Fix.** The lanes were reordered so that ``hyst_b`` runs between VSS and the boost node and the
+inputs lie beside PD and each other. The couplings fell to 0.43 fF and under 0.1 fF, and the rise
+releases once.
+
+Comparator bench stepping for hours under the hysteresis fault
+--------------------------------------------------------------
+
+**Failure.** With the planted hysteresis fault, the comparator's block bench ran for over 20
+minutes at ss_cold and ss_cross.
+
+**Cause.** Hysteresis acting the wrong way turns the comparator into a loop with negative
+feedback, which sits in a limit cycle at its trip and forces tiny steps.
+
+**Fix.** The bench stops after 50,000 points, about three times what a working comparator needs,
+and prints no figure when it was cut short. The faulted runs end in about 25 s.
+
+Slower fall response with the comparator extracted
+--------------------------------------------------
+
+**Failure.** With the threshold reference, sense and comparator extracted, nRST asserted at 1.168
+V on the 10 us fall at ff_hot and at 1.180 V at ff_cross (reset_hold 101.7 %), where the schematic
+had 1.208 and 1.197 V.
+
+**Cause.** Two effects add. The comparator's response after its inputs cross grew by about 0.1 us
+(the n-well of the input pair alone adds 21 fF from ``tail`` to VSS), and VREF sags during the fall,
+because VBP lags VDD and the mirror current into the lvt diode drops. At ff_hot VREF fell 20 mV
+by the time VDD reached 1.29 V, which is 60 mV at VDD.
+
+**Fix.** The lvt devices are 0.9 um wide instead of 1 um, which raises the trip about 18 mV at VDD.
+A 1.5 pF hold capacitor on VREF was tried as well and met the fall at every corner (1.208 V at
+ff_hot, 1.197 V at ff_cross), but it kept VREF low for tens of microseconds after the function
+bench's droops and high after a wake-up, which gave 3 and 4 errors at ss_cold and ff_hot and a BOD
+pulse at ss_cross, so the capacitor is 1 pF again. See signoff/pending for what remains.
+
+BOD pulse after a wake-up at ss_cross
+-------------------------------------
+
+**Failure.** With the sense extracted, the wake bench at ss_cross raised BOD for about 2 us at
+READY after every wake-up (ready_no_bod 101.7 %), and the function bench counted two errors after
+its PD pulses.
+
+**Cause.** During the start-up kick VBP sits about 80 mV below its running level at ss_cross, so
+VREF charges to 0.59 V, and it then decays over tens of microseconds while the loop settles. The
+comparator must see VSENSE one hysteresis above VREF, and the extracted tap at ss_cross is 0.3275
+of VDD against 0.3303 on the schematic, so the decision turned good only at READY.
+
+**Fix.** The timer capacitor is 28 um instead of 24 um, which moves READY from 49 to about 62 us
+after PD at ss_cross and from 64 to 90 us at ss_cold. A kick replica of twice the width also removed
+the pulse, but it delayed READY at ss_cold to 110 us and was not kept.
 

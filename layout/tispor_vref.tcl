@@ -48,16 +48,16 @@ lay::pin VREF metal2 -0.13 [expr {($agy0 + $agy1) / 2}] 0.13 $pmid
 # hold capacitor
 # The metal3 island that takes VREF down from the top plate must stand 1.34 um clear of the
 # MIM (capm.11), and the bottom plate is tapped on a metal3 tab beside it.
-set cy -8
-lay::place XCR [lay::device sky130_fd_pr__cap_mim_m3_1 w 22 l 22] 0 $cy
-lay::rect metal4 -0.5 [expr {$cy + 10}] 0.5 [expr {$cy + 14.8}]
-lay::via3 0 [expr {$cy + 14.5}]
-lay::via2 0 [expr {$cy + 14.5}]
-lay::rect metal2 -0.13 [expr {$cy + 14.5}] 0.13 [expr {($agy0 + $agy1) / 2}]
-lay::rect metal3 11.5 [expr {$cy - 0.5}] 13.0 [expr {$cy + 0.5}]
-lay::via2 12.7 $cy
-lay::via1 12.7 [expr {$bry0 + 0.085}]
-lay::rect metal2 12.57 $cy 12.83 [expr {$bry0 + 0.085}]
+set cy -11
+lay::place XCR [lay::device sky130_fd_pr__cap_mim_m3_1 w 27 l 27] 0 $cy
+lay::rect metal4 -0.5 [expr {$cy + 12.5}] 0.5 [expr {$cy + 16.3}]
+lay::via3 0 [expr {$cy + 16}]
+lay::via2 0 [expr {$cy + 16}]
+lay::rect metal2 -0.13 [expr {$cy + 16}] 0.13 [expr {($agy0 + $agy1) / 2}]
+lay::rect metal3 14.0 [expr {$cy - 0.5}] 15.5 [expr {$cy + 0.5}]
+lay::via2 15.2 $cy
+lay::via1 15.2 [expr {$bry0 + 0.085}]
+lay::rect metal2 15.07 $cy 15.33 [expr {$bry0 + 0.085}]
 
 lay::finish tispor_vref {VDD VSS VBP VREF}
 quit -noprompt

@@ -8,6 +8,6 @@ XMN1 VREF VREF mid VSS sky130_fd_pr__nfet_01v8_lvt w=0.9 l=20 ad=0.261 as=0.261 
 XMN2 mid VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.9 l=20 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ second segment, bins end at l = 20.2 um
 
 * hold against a fast supply fall
-XCR VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf, holds vref against coupling on a 10 us fall, 1.5 pf held it better but left it low for tens of us after a droop
+XCR VREF VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ about 1.5 pf, holds vref while the mirror current sags on a 10 us fall, where 1 pf let it drop 20 mv by 1.29 v at ff_hot
 
 .ends tispor_vref
