@@ -316,11 +316,13 @@ had 1.208 and 1.197 V.
 because VBP lags VDD and the mirror current into the lvt diode drops. At ff_hot VREF fell 20 mV
 by the time VDD reached 1.29 V, which is 60 mV at VDD.
 
-**Fix.** The lvt devices are 0.9 um wide instead of 1 um, which raises the trip about 18 mV at VDD.
-A 1.5 pF hold capacitor on VREF was tried as well and met the fall at every corner (1.208 V at
-ff_hot, 1.197 V at ff_cross), but it kept VREF low for tens of microseconds after the function
-bench's droops and high after a wake-up, which gave 3 and 4 errors at ss_cold and ff_hot and a BOD
-pulse at ss_cross, so the capacitor is 1 pF again. See signoff/pending for what remains.
+**Fix.** The lvt devices are 0.9 um wide instead of 1 um, which raises the trip about 18 mV at VDD,
+and the VREF hold capacitor is 27 um (about 1.5 pF) instead of 22 um. With the narrower lvt devices
+alone, and with a 24 um capacitor, nRST still asserted at 1.188 V at ff_hot and 1.197 V at ff_cross
+(quantised to the bench's 0.1 us output step). With 27 um it asserts at 1.208 V and 1.197 V and
+reset_hold is met at every corner. The function bench gave two errors more at ff_hot with 27 um
+than with 22 um (nRST released with READY low after the 1 ms dip to 0.5 V), and its other misses
+were the same with both.
 
 BOD pulse after a wake-up at ss_cross
 -------------------------------------
@@ -334,7 +336,8 @@ VREF charges to 0.59 V, and it then decays over tens of microseconds while the l
 comparator must see VSENSE one hysteresis above VREF, and the extracted tap at ss_cross is 0.3275
 of VDD against 0.3303 on the schematic, so the decision turned good only at READY.
 
-**Fix.** The timer capacitor is 28 um instead of 24 um, which moves READY from 49 to about 62 us
-after PD at ss_cross and from 64 to 90 us at ss_cold. A kick replica of twice the width also removed
-the pulse, but it delayed READY at ss_cold to 110 us and was not kept.
-
+**Fix.** Not found yet. The timer capacitor is 28 um instead of 24 um, which moves READY from 64 to
+90 us after PD at ss_cold, but at ss_cross the reference settled later with the whole core
+extracted and the pulse stayed. VREF capacitors of 1 and 1.5 pF gave the same pulse. A kick replica
+of twice the width removed it, but delayed READY at ss_cold to 110 us, past the 100 us row, and was
+not kept. The row stays on signoff/pending.

@@ -2,7 +2,7 @@
 
 tispor is a power-on reset and brown-out monitor hard macro in SKY130 for a 1.8 V always-on rail. It holds nRST low while VDD is too low for the always-on logic, raises BOD when the rail browns out while the monitor is settled, and raises READY once it has settled after power-up or wake-up. A self-biased beta-multiplier reference in weak inversion sets every current, so the macro draws about 115 nA while it watches the rail. The threshold is a third of VDD, taken from a stack of three diode-connected PMOS, compared with the gate-source voltage of a diode-connected nfet_01v8_lvt fed by the PTAT reference current. A fall-rate boost from a MIM capacitor on VDD speeds the comparator while the supply falls fast.
 
-The circuit is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_xhigh_po and cap_mim_m3_1. It runs on transistors at the five corners of the lock (tt, ss_cold, ff_hot, ss_cross, ff_cross) and over 30 mismatch samples at tt, and meets every locked row except model_agreement, whose model is not built yet. It is not drawn yet, so every figure below comes from the schematic with estimated wire loads.
+The circuit is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_xhigh_po and cap_mim_m3_1. The matching-critical core (current reference, threshold reference, comparator and supply sense) is drawn in Magic from Tcl scripts in layout/, is DRC and LVS clean, and every row of the macro is simulated with those four blocks extracted, at the five corners of the lock (tt, ss_cold, ff_hot, ss_cross, ff_cross) and over 30 mismatch samples at tt. The coarse reset, timer, output block and top assembly are not drawn yet. With the core extracted, ready_no_bod and function miss at some corners and stand on signoff/pending with model_agreement, whose model is not built yet.
 
 ## Block diagram
 
@@ -80,9 +80,27 @@ signoff is a tool that the project needs. It must be on the PATH, with ngspice a
 
 ```
 make            # whole-circuit power-up, droop and brown-out at tt, prints when nRST, BOD and READY change
-make test       # signoff run on signoff/tispor.toml, which .ci/run calls
+make test       # signoff run on every configuration in signoff/, which .ci/run calls
+make layout     # the drawn blocks' GDS in build/gds, from the Magic scripts in layout/
+make plots      # the layout pictures in doc/plots, with KLayout's Python module ($PYTHON_EXE)
 make tolerance  # every bench at tt with reltol=1e-4 and a quarter of each maximum step, against the configured set
 ```
+
+Magic, netgen and KLayout must be on the PATH as well. `make test` builds the layout first and runs the drawn blocks' own configurations (signoff/tispor_vref.toml, tispor_sense.toml, tispor_comp.toml, tispor_bias.toml) before the macro's, signoff/tispor.toml.
+
+## Layout
+
+doc/layout.rst describes how each drawn block is placed, with its picture. Each block's configuration holds DRC, LVS, extraction and its own rows from a short bench in bench/block_*.sp:
+
+| configuration | row | limit | reason |
+|---|---|---|---|
+| tispor_bias | reference_current | 7 to 14 nA | 10 nA at 27 C, PTAT, with the resistor's ±15 % corners |
+| tispor_vref | vref | 0.400 to 0.527 V | the falling-threshold window divided by the tap's ratio of three |
+| tispor_comp | comp_offset | -5 to 5 mV | 15 mV at VDD through the tap |
+| tispor_comp | comp_hysteresis | 10 to 30 mV | the hysteresis row's 30 to 90 mV divided by three |
+| tispor_sense | sense_tap_ratio | 0.32 to 0.35 | a third of VDD within leakage and capacitor mismatch |
+
+The planted faults are tests/faults/input_finger_swapped.patch (one finger of the input pair with its gate on INN, caught by LVS), hysteresis_wrong_side.patch (caught by comp_hysteresis), sense_tap_moved.patch (caught by sense_tap_ratio) and bod_without_ready.patch (caught by ready_no_bod in signoff/tispor.toml). The first three patch the layout scripts, the last two with the schematic as well.
 
 ## Benches
 
