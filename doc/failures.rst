@@ -341,3 +341,17 @@ of VDD against 0.3303 on the schematic, so the decision turned good only at READ
 extracted and the pulse stayed. VREF capacitors of 1 and 1.5 pF gave the same pulse. A kick replica
 of twice the width removed it, but delayed READY at ss_cold to 110 us, past the 100 us row, and was
 not kept. The row stays on signoff/pending.
+
+Misses on the schematic of the extracted-core revision
+------------------------------------------------------
+
+**Failure.** With the lvt width, VREF capacitor and timer capacitor chosen on the extracted core,
+the schematic of the same revision released nRST early on the 1 ms rise at ff_hot (reset_hold
+100 %), pulsed BOD in one wake-up at tt (ready_no_bod 101.6 %) and counted three function errors
+at ss_cold, none of which the extracted core shows there.
+
+**Cause.** Not analysed yet.
+
+**Fix.** None yet. The figures are in the README's results table, and the item is on
+signoff/pending (schematic_misses).
+

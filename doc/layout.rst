@@ -24,9 +24,9 @@ extracted (capacitance only).
      - Extracted wiring (fF)
      - Block rows
    * - tispor_vref
-     - 45 x 43
-     - 1,926
-     - 96
+     - 45 x 42
+     - 1,867
+     - 117
      - vref
    * - tispor_sense
      - 75 x 33
@@ -44,7 +44,7 @@ extracted (capacitance only).
      - 873
      - reference_current
 
-Areas and wiring are the figures of each block's ``signoff run`` at this revision.
+Areas and wiring are the figures of each block's ``signoff run`` in CI at this revision.
 
 Current reference
 -----------------
@@ -70,8 +70,8 @@ Threshold reference
    :width: 40%
 
 The mirror unit XMP is four 5 um fingers in one diffusion inside its n-tap ring. The two lvt
-segments lie side by side below it in the same orientation, and the 1.5 pF hold capacitor XCR is
-at the bottom, its top plate taken to VREF on metal4.
+segments (0.9/20 each) lie side by side below it in the same orientation, and the 27 um (about
+1.5 pF) hold capacitor XCR is at the bottom, its top plate taken to VREF on metal4.
 
 Comparator
 ----------

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/results.tcl [VALUES_CSV ...]
+# usage: tclsh scripts/results.tcl [[LABEL=]VALUES_CSV ...]
 # Prints the README's results table from the values.csv that signoff run leaves
 # (default build/signoff/tispor/spec/values.csv): each row at each corner, a range
 # where a corner has several values (ramp times, mismatch samples).
@@ -48,8 +48,17 @@ proc read_values {path} {
     return $result
 }
 
+# an argument LABEL=PATH names the netlist itself, where a run mixes extracted and schematic blocks
 set runs {}
-foreach path $paths {lappend runs [read_values $path]}
+foreach argument $paths {
+    if {[regexp {^([^=]+)=(.+)$} $argument -> label path]} {
+        set run [read_values $path]
+        dict set run netlists [list $label]
+    } else {
+        set run [read_values $argument]
+    }
+    lappend runs $run
+}
 
 # limits of each [[spec]] row, from the configuration and the file it includes
 proc limits {paths} {

@@ -40,39 +40,58 @@ VBP also biases the comparator and the output stage, and PD reaches every block 
 
 ## Results
 
-| row | limit | unit | tt | ss_cold | ff_hot | ss_cross | ff_cross |
-|---|---|---|---|---|---|---|---|
-| active_current | at most 250 | nA | 115.05 |  |  |  |  |
-| active_current_stretch | at most 120 (stretch) | nA | 115.05 |  |  |  |  |
-| powerdown_current | at most 20 | nA | 0.084361 |  |  |  |  |
-| falling_threshold | at least 1.20 at most 1.58 | V | 1.3873 | 1.4753 | 1.2905 | 1.5199 | 1.2387 |
-| falling_threshold_mismatch | at least 1.20 at most 1.58 | V | 1.3456 to 1.41 (30) |  |  |  |  |
-| falling_threshold_stretch | at least 1.30 at most 1.52 (stretch) | V | 1.3873 | 1.4753 | 1.2905 | 1.5199 | 1.2387 |
-| rising_threshold | at most 1.67 | V | 1.4559 | 1.5427 | 1.3626 | 1.5898 | 1.3086 |
-| rising_threshold_mismatch | at most 1.67 | V | 1.4134 to 1.4802 (30) |  |  |  |  |
-| hysteresis | at least 30 at most 90 | mV | 68.658 | 67.428 | 72.139 | 69.87 | 69.83 |
-| reset_hold | at most 10 | % | 0.00025499 to 0.00067757 (2) | 0.00026044 to 0.00098221 (2) | 0.00033839 to 0.00048807 (2) | 0.00021699 to 0.00098472 (2) | 0.00034438 to 0.00038467 (2) |
-| startup | at most 100 | us | 0 to 39.99 (2) | 0 to 60.98 (2) | 0 to 24.96 (2) | 0 to 46.21 (2) | 0 to 42.42 (2) |
-| ready_time | at most 100 | us | 42.108 to 42.844 (7) | 63.206 to 64.186 (7) | 27.154 to 27.64 (7) | 48.355 to 49.328 (7) | 44.574 to 45.358 (7) |
-| ready_no_bod | at most 10 | % | 0.00056073 to 0.0018292 (8) | 0.00039822 to 0.0015648 (8) | 0.00086082 to 0.002219 (8) | 0.00040063 to 0.0014549 (8) | 0.00063654 to 0.0026502 (8) |
-| reference_stability | at most 1 | mV | 0.024843 | 0.36709 | 0.0019284 | 0.022656 | 0.15527 |
-| function_typical | at most 0 |  | 0 |  |  |  |  |
-| function | at most 0 |  | 0 | 0 | 0 | 0 | 0 |
-| release_fast_ramp | at most 1 | us | 0 | 0 | 0 | 0 | 0.01 |
-| tap_ratio | at least 0.32 at most 0.35 |  | 0.33332 | 0.33177 | 0.33331 | 0.33025 | 0.33332 |
+| row | limit | unit | netlist | tt | ss_cold | ff_hot | ss_cross | ff_cross |
+|---|---|---|---|---|---|---|---|---|
+| active_current | at most 250 | nA | schematic | 116.32 | 93.5 | 204.22 | 120.91 | 128.53 |
+| active_current | at most 250 | nA | core extracted | 116.24 |  |  |  |  |
+| active_current_stretch | at most 120 (stretch) | nA | schematic | 116.32 | 93.5 | 204.22 | 120.91 | 128.53 |
+| active_current_stretch | at most 120 (stretch) | nA | core extracted | 116.24 |  |  |  |  |
+| powerdown_current | at most 20 | nA | schematic | 0.084355 | 0.033364 | 5.2761 | 0.032398 | 4.1983 |
+| powerdown_current | at most 20 | nA | core extracted | 0.085173 |  |  |  |  |
+| falling_threshold | at least 1.20 at most 1.58 | V | schematic | 1.406 | 1.4938 | 1.3109 | 1.5395 | 1.2578 |
+| falling_threshold | at least 1.20 at most 1.58 | V | core extracted | 1.406 | 1.4935 | 1.3108 | 1.5393 | 1.2578 |
+| falling_threshold_stretch | at least 1.30 at most 1.52 (stretch) | V | schematic | 1.406 | 1.4938 | 1.3109 | 1.5395 | 1.2578 |
+| falling_threshold_stretch | at least 1.30 at most 1.52 (stretch) | V | core extracted | 1.406 | 1.4935 | 1.3108 | 1.5393 | 1.2578 |
+| rising_threshold | at most 1.67 | V | schematic | 1.4747 | 1.5609 | 1.3831 | 1.609 | 1.3278 |
+| rising_threshold | at most 1.67 | V | core extracted | 1.4747 | 1.5614 | 1.3831 | 1.6094 | 1.3278 |
+| hysteresis | at least 30 at most 90 | mV | schematic | 68.624 | 67.083 | 72.212 | 69.529 | 70.005 |
+| hysteresis | at least 30 at most 90 | mV | core extracted | 68.661 | 67.885 | 72.257 | 70.103 | 69.986 |
+| reset_hold | at most 10 | % | schematic | 0.00025527 to 0.00067484 (2) | 0.00030592 to 0.00098089 (2) | 0.0004893 to 100 (2) | 0.00017295 to 0.00098134 (2) | 0.00037965 to 100 (2) |
+| reset_hold | at most 10 | % | core extracted | 0.00025438 to 0.00066947 (2) | 0.00031214 to 0.00097227 (2) | 0.00033869 to 0.00050524 (2) | 0.00017255 to 0.00098463 (2) | 0.00034468 to 0.00038943 (2) |
+| startup | at most 100 | us | schematic | 0 to 53.9 (2) | 0 to 85.47 (2) | 0 to 32.07 (2) | 0 to 59.39 (2) | 0 to 56.5 (2) |
+| startup | at most 100 | us | core extracted | 0 to 54.79 (2) | 0 to 85.8 (2) | 0 to 33 (2) | 0 to 60.79 (2) | 0 to 57.75 (2) |
+| ready_time | at most 100 | us | schematic | 56.013 to 56.795 (7) | 87.685 to 88.662 (7) | 34.267 to 34.763 (7) | 61.536 to 62.114 (7) | 58.651 to 59.455 (7) |
+| ready_time | at most 100 | us | core extracted | 58.201 to 58.96 (7) | 89.516 to 90.366 (7) | 36.224 to 36.753 (7) | 64.387 to 65.375 (7) | 61.249 to 62.063 (7) |
+| ready_no_bod | at most 10 | % | schematic | 0.00056784 to 101.64 (7) | 0.00039928 to 0.0015985 (8) | 0.0008628 to 0.0024762 (8) | 0.00039796 to 0.0015283 (8) | 0.00064864 to 0.0028362 (8) |
+| ready_no_bod | at most 10 | % | core extracted | 0.00056046 to 0.0013288 (8) | 0.00039913 to 0.0009285 (7) | 0.00085403 to 0.0017736 (8) | 101.71 to 101.71 (2) | 0.0006123 to 0.0017401 (8) |
+| reference_stability | at most 1 | mV | schematic | 0.54222 | 0.028869 | 0.035134 | 0.067206 | 0.64845 |
+| reference_stability | at most 1 | mV | core extracted | 0.48228 | 0.045832 | 0.050845 | 0.071133 | 0.60895 |
+| function_typical | at most 0 |  | schematic | 0 | 3 | 0 | 0 | 0 |
+| function_typical | at most 0 |  | core extracted | 0 |  |  |  |  |
+| function | at most 0 |  | schematic | 0 | 3 | 0 | 0 | 0 |
+| function | at most 0 |  | core extracted | 0 | 3 | 4 | 2 | 0 |
+| release_fast_ramp | at most 1 | us | schematic | 0 | 0.01 | 0 | 0 | 0 |
+| release_fast_ramp | at most 1 | us | core extracted | 0 | 0 | 0 | 2.41 | 0 |
+| tap_ratio | at least 0.32 at most 0.35 |  | schematic | 0.33335 | 0.3357 | 0.33331 | 0.33503 | 0.33332 |
+| tap_ratio | at least 0.32 at most 0.35 |  | core extracted | 0.33329 | 0.32951 | 0.33331 | 0.32754 | 0.33332 |
+| falling_threshold_mismatch | at least 1.20 at most 1.58 | V | schematic | 1.3632 to 1.4286 (30) |  |  |  |  |
+| falling_threshold_mismatch | at least 1.20 at most 1.58 | V | core extracted | 1.3846 to 1.4329 (30) |  |  |  |  |
+| rising_threshold_mismatch | at most 1.67 | V | schematic | 1.431 to 1.4987 (30) |  |  |  |  |
+| rising_threshold_mismatch | at most 1.67 | V | core extracted | 1.4523 to 1.5036 (30) |  |  |  |  |
 
-The table is printed by `tclsh scripts/results.tcl` from the values.csv that `signoff run signoff/tispor.toml` left in CI at this revision. Every figure comes from the schematic (estimated wire loads and junction areas), and a count in parentheses is the number of values behind a range (ramp times, wake-ups or mismatch samples). Rows that the specification states at tt alone run at tt only, and the mismatch rows draw their 30 samples at tt. model_agreement has no figure, because the model is not built yet. release_fast_ramp and tap_ratio are project rows of signoff/tispor.toml.
+The table is printed by `tclsh scripts/results.tcl "schematic=SCHEMATIC_CSV" "core extracted=CI_CSV"`. The core-extracted lines come from the values.csv that `signoff run signoff/tispor.toml` left in `.ci/run` on a clean clone of the design revision that this text describes, with the current reference, threshold reference, comparator and sense extracted (capacitance only) and the coarse reset, timer and output block from their schematic. The schematic lines come from `signoff sim --schematic` of the same revision at the five corners and over 30 tt samples for the mismatch rows; signoff sim prints the rows that the specification states at tt at every corner, where signoff run judges them at tt only. A count in parentheses is the number of values behind a range (ramp times, wake-ups or mismatch samples). model_agreement has no figure, because the model is not built yet. release_fast_ramp and tap_ratio are project rows of signoff/tispor.toml.
 
-| further run | tt | ss_cold | ff_hot | ss_cross | ff_cross | source |
-|---|---|---|---|---|---|---|
-| VDD at nRST assertion, 10 us fall (V) | 1.350 | 1.436 | 1.208 | 1.471 | 1.197 | ramp, trial 3 |
-| VDD at nRST assertion, 1 ms fall (V) | 1.376 | 1.465 | 1.280 | 1.515 | 1.228 | ramp, trial 3 |
-| boost diode current at the trip, 10 us fall (nA) | 174 | | | | | ramp, signoff sim at tt |
-| rising threshold on the 10 ms rise (V) | 1.4624 | 1.5457 | 1.3690 | 1.5998 | 1.3154 | ramp, trial 3 |
-| tap ratio at that release | 0.3331 | 0.3338 | 0.3332 | 0.3322 | 0.3328 | ramp, trial 3 |
-| nRST release after READY, 10 us rise, 30 samples (us) | | | | 0 to 4.75 | | ramp, signoff sim --samples 30 |
+Three locked rows miss with the core extracted: ready_no_bod at ss_cross, function at ff_hot, ss_cold and ss_cross, and model_agreement. The schematic of the same revision misses too, in other places: reset_hold on the 1 ms rise at ff_hot (an early release), ready_no_bod in one wake-up at tt and function at ss_cold. The revision's changes (lvt width 0.9 um, VREF capacitor 1.5 pF, timer capacitor 28 um) were chosen on the extracted core, and doc/failures.rst records the attempts. Every miss is on signoff/pending.
 
-The further runs are on the schematic too. Trial 3 is the last recorded trial of the option set (see Simulator options). It ran the circuit, options and benches of this revision, but for the function bench's nRST check and the ramp bench's boost measure, both added since.
+| further run, core extracted | tt | ss_cold | ff_hot | ss_cross | ff_cross |
+|---|---|---|---|---|---|
+| VDD at nRST assertion, 10 us fall (V) | 1.350 | 1.419 | 1.208 | 1.454 | 1.197 |
+| VDD at nRST assertion, 1 ms fall (V) | 1.383 | 1.482 | 1.290 | 1.537 | 1.236 |
+| boost diode current at the trip, 10 us fall (nA) | 169 | 58 | 170 | 12 | 182 |
+| rising threshold on the 10 ms rise (V) | 1.4893 | 1.5759 | 1.3903 | 1.6327 | 1.3352 |
+| tap ratio at that release | 0.3310 | 0.3313 | 0.3331 | 0.3294 | 0.3325 |
+
+The further runs are the ramp bench's printed figures in the same CI run. The bench reads VDD on a 0.1 us output grid, so the assertion voltages on the 10 us fall are quantised to about 18 to 20 mV.
 
 ## Use
 
@@ -92,19 +111,29 @@ Magic, netgen and KLayout must be on the PATH as well. `make test` builds the la
 
 doc/layout.rst describes how each drawn block is placed, with its picture. Each block's configuration holds DRC, LVS, extraction and its own rows from a short bench in bench/block_*.sp:
 
-| configuration | row | limit | reason |
-|---|---|---|---|
-| tispor_bias | reference_current | 7 to 14 nA | 10 nA at 27 C, PTAT, with the resistor's ±15 % corners |
-| tispor_vref | vref | 0.400 to 0.527 V | the falling-threshold window divided by the tap's ratio of three |
-| tispor_comp | comp_offset | -5 to 5 mV | 15 mV at VDD through the tap |
-| tispor_comp | comp_hysteresis | 10 to 30 mV | the hysteresis row's 30 to 90 mV divided by three |
-| tispor_sense | sense_tap_ratio | 0.32 to 0.35 | a third of VDD within leakage and capacitor mismatch |
+| configuration | row | reason for the limit |
+|---|---|---|
+| tispor_bias | reference_current | 10 nA at 27 C, PTAT, with the resistor's ±15 % corners |
+| tispor_vref | vref | the falling-threshold window divided by the tap's ratio of three |
+| tispor_comp | comp_offset | 15 mV at VDD through the tap |
+| tispor_comp | comp_hysteresis | the hysteresis row's 30 to 90 mV divided by three |
+| tispor_sense | sense_tap_ratio | a third of VDD within leakage and capacitor mismatch |
 
-The planted faults are tests/faults/input_finger_swapped.patch (one finger of the input pair with its gate on INN, caught by LVS), hysteresis_wrong_side.patch (caught by comp_hysteresis), sense_tap_moved.patch (caught by sense_tap_ratio) and bod_without_ready.patch (caught by ready_no_bod in signoff/tispor.toml). The first three patch the layout scripts, the last two with the schematic as well.
+| row | limit | unit | netlist | tt | ss_cold | ff_hot | ss_cross | ff_cross |
+|---|---|---|---|---|---|---|---|---|
+| reference_current | at least 7 at most 14 | nA | layout | 10.002 | 7.8913 | 13.577 | 10.739 | 9.814 |
+| vref | at least 0.400 at most 0.527 | V | layout | 0.46836 | 0.50335 | 0.42781 | 0.50335 | 0.42769 |
+| comp_offset | at least -5 at most 5 | mV | layout | 1.8175 | 2.4075 | 1.5275 | 2.4075 | 1.5175 |
+| comp_hysteresis | at least 10 at most 30 | mV | layout | 22.65 | 22.461 | 23.569 | 22.46 | 23.59 |
+| sense_tap_ratio | at least 0.32 at most 0.35 |  | layout | 0.33333 | 0.33333 | 0.33331 | 0.33333 | 0.33332 |
+
+The block figures come from the blocks' own `signoff run` in the same CI run, on their extracted netlists ("layout"). Each block bench feeds VBP from a diode-connected reference unit carrying the design current (10 nA at 27 C, PTAT), so the row judges that block alone.
+
+The planted faults are in tests/faults. input_finger_swapped.patch puts the gate of one finger of the input pair on INN in the layout script, and LVS catches it. hysteresis_wrong_side.patch and sense_tap_moved.patch change the schematic and the layout script together, so LVS passes under them, and the comparator's comp_hysteresis and the sense's sense_tap_ratio catch them. bod_without_ready.patch changes the output block's schematic and fails ready_no_bod at every corner, but that row already misses at ss_cross without it, so signoff cannot count it as caught and it stands on signoff/pending.
 
 ## Benches
 
-Each bench in bench/ is a plain ngspice deck on the whole macro. VDD comes through 10 Ω and PD through 1 kΩ with 1 ns edges, and nRST, BOD and READY each drive 50 fF and a kit inverter. Every bench powers the macro up from 0 V before it measures.
+Each bench of signoff/tispor.toml is a plain ngspice deck on the whole macro. VDD comes through 10 Ω and PD through 1 kΩ with 1 ns edges, and nRST, BOD and READY each drive 50 fF and a kit inverter. Every bench powers the macro up from 0 V before it measures. The extracted blocks keep their net names but not their device names, so the thresholds and ramp benches read the currents of the tap's lower stack device and capacitor and of the boost diode from copies of those devices, driven at the same node through a buffer.
 
 | bench | stimulus | figures |
 |---|---|---|
@@ -119,7 +148,7 @@ The function bench captures the falling threshold of its own run on the slow dro
 
 ### Simulator options
 
-One option set serves every bench: `gmin=1e-15 method=gear trtol=1 reltol=1e-4 chgtol=1e-17` in signoff/tispor.toml, where each option has its reason. Every bench that holds a latch state steps at most 2 us. The slow sweeps of the thresholds bench step at most 100 us, with READY high and both latches open. The set was chosen by three recorded trials of every bench at the five corners (`signoff sim ... --corner tt,ss_cold,ff_hot,ss_cross,ff_cross --samples 0`).
+One option set serves every bench: `gmin=1e-15 method=gear trtol=1 reltol=1e-4 chgtol=1e-17` in signoff/spice.toml, which every configuration includes and where each option has its reason. Every bench that holds a latch state steps at most 2 us. The slow sweeps of the thresholds bench step at most 100 us, with READY high and both latches open. The set was chosen on the schematic of the previous revision by three recorded trials of every bench at the five corners (`signoff sim ... --corner tt,ss_cold,ff_hot,ss_cross,ff_cross --samples 0`), and it has not been tried again with the core extracted.
 
 | trial | options and steps | outcome |
 |---|---|---|
@@ -127,24 +156,22 @@ One option set serves every bench: `gmin=1e-15 method=gear trtol=1 reltol=1e-4 c
 | 2 | reltol 1e-4, default chgtol, 2 us steps | both latches flipped 25 us into the first wake-up at ss_cold and ff_cross (ready_no_bod 101.6 %), function 1 to 3 errors |
 | 3 | reltol 1e-4, chgtol 1e-17, 2 us steps | every locked row met at the five corners but function, whose one miss per corner was a fault of the bench's check (nRST released while READY stayed high through a droop), mended afterwards |
 
-`make tolerance` reran every bench at tt with reltol=1e-4 and a quarter of each maximum step. Because the option set already holds reltol=1e-4, that run quarters only the steps. The largest moves were 0.68 mV on the 10 ms rise's threshold (ramp, vrise_slow_v), 0.03 us on READY (wake, ready_us), 0.014 mV on the hysteresis and 0.02 us on the powerup events; function's errors stayed 0. The report is written to build/tolerance/report.txt.
+On that revision `make tolerance` reran every bench at tt with reltol=1e-4 and a quarter of each maximum step. Because the option set already holds reltol=1e-4, that run quarters only the steps. The largest moves were 0.68 mV on the 10 ms rise's threshold (ramp, vrise_slow_v), 0.03 us on READY (wake, ready_us), 0.014 mV on the hysteresis and 0.02 us on the powerup events; function's errors stayed 0. The report is written to build/tolerance/report.txt.
 
 ### CPU time
 
-Analysis time that ngspice reports for one run (one thread), printed by `tclsh scripts/cputime.tcl FOLDER` from the run logs of trial 3 and of the tt mismatch run. ramp is the mean of its two ramp times, thresholds at tt the mean over the nominal run and 30 samples.
+Analysis time that ngspice reports for one run (one thread), printed by `tclsh scripts/cputime.tcl build/signoff/tispor` from the run logs of `.ci/run` on a clean clone of this revision, with the core extracted and eight runs sharing eight cores. ramp gives the mean of its two ramp times with the longer in parentheses, thresholds at tt the mean over the nominal run and 30 samples, and wake includes the rerun of the planted BOD fault.
 
 | bench | tt | ss_cold | ff_hot | ss_cross | ff_cross |
 |---|---|---|---|---|---|
-| supply | 28.9 | 28.3 | 31.4 | 31.3 | 29.4 |
-| thresholds, nominal run | 27.2 | 29.0 | 25.7 | 24.7 | 20.8 |
-| thresholds, 31 runs at tt | 20.2 mean, 29.8 longest | | | | |
-| ramp, each run | 53.9 | 52.3 | 51.5 | 48.3 | 47.4 |
-| ramp 10 us, 31 runs at ss_cross | | | | 44.5 mean, 58.7 longest | |
-| wake | 132.4 | 128.9 | 151.8 | 121.5 | 138.8 |
-| function | 214.6 | 210.9 | 262.0 | 200.3 | 289.1 |
+| supply | 35.1 | 33.6 | 48.0 | 40.7 | 38.8 |
+| thresholds | 31.6 (31 runs, longest 50.8) | 19.4 | 19.4 | 25.3 | 25.8 |
+| ramp | 91.6 (95.5) | 81.8 (84.9) | 480.0 (877.4) | 83.0 (88.6) | 428.6 (762.4) |
+| wake | 229.4 | 220.3 | 251.3 | 236.4 | 218.2 |
+| function | 382.0 | 355.6 | 457.4 | 354.4 | 723.8 |
 
-function and wake take more than 2 minutes of one core, which is on signoff/pending. `.ci/run` on a clean clone of this revision took 30 min 38 s on eight cores (29 min 55 s on the revision before, whose circuit differs only in comments): 659 s for the rows and 1,178 s for the planted faults, most of it in the hysteresis fault, whose chattering comparator keeps each thresholds run busy for about 5 minutes.
+On the schematic of the same revision (`signoff sim --schematic`, eight runs sharing eight cores) function took 217 to 294 s, wake 152 to 167 s and ramp 58 to 68 s. The extracted netlists carry several hundred small coupling capacitors, and which of them sets the shorter steps has not been isolated. function, wake and the 1 ms ramp at ff take more than 2 minutes of one core, which is on signoff/pending. `.ci/run` on a clean clone of this revision took 27 min 57 s on eight cores: about 2 minutes for the four block configurations and the layout, 1,413 s for the macro's rows and 213 s for the planted BOD fault.
 
 ## Records
 
-doc/design_review.rst is the review table, with each finding of the plan's reviews, its fix as built and the run that covers it. doc/failures.rst keeps every design failure met, with its cause and fix. tests/cases holds two small decks: res_false_point.sp starts the current reference with its resistor top at 1000 V and shows that it returns, and latch_flip.sp takes the latches through the coarse reset release, where they flip at 10 us steps and hold at 2 us. tests/faults holds the planted faults, each a patch that signoff applies to a copy.
+doc/design_review.rst is the review table, with each finding of the plan's reviews and of the drawn core, its fix as built and the run that covers it. doc/layout.rst describes the drawn blocks. doc/failures.rst keeps every design failure met, with its cause and fix. tests/cases holds two small decks: res_false_point.sp starts the current reference with its resistor top at 1000 V and shows that it returns, and latch_flip.sp takes the latches through the coarse reset release, where they flip at 10 us steps and hold at 2 us. tests/faults holds the planted faults, each a patch that signoff applies to a copy.
