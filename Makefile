@@ -5,7 +5,9 @@ CONFIG := signoff/tispor.toml
 CONFIGS := $(DRAWN:%=signoff/%.toml) $(CONFIG)
 RUN := build/signoff/tispor.sim.powerup/spec/powerup/tt/run.log
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all powerup test tolerance layout plots clean

@@ -7,7 +7,11 @@ import sys
 
 import klayout.lay as lay
 
-LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+def layer_properties():
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("PDK_ROOT must name the folder that holds sky130A")
+    return os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 
 def draw(gds, png):
@@ -15,7 +19,7 @@ def draw(gds, png):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.load_layout(gds, True)
-    view.load_layer_props(LAYERS)
+    view.load_layer_props(layer_properties())
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().layout().top_cell().dbbox()
