@@ -34,7 +34,7 @@ Etap tap_copy 0 xdut.vsense 0 1
 Vstack_probe tap_copy stack_source 0
 Xstack_copy 0 0 stack_source stack_source sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Vcap_probe tap_copy cap_top 0
-Xcap_copy cap_top 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xcap_copy cap_top 0 sky130_fd_pr__cap_mim_m3_1 w=21.85 l=21.85
 
 .control
 save v(vdd) v(nrst)

@@ -6,7 +6,7 @@ The plan was reviewed before any design work, a second review of the plan added 
 G5). The table keeps each finding with its failing case, its severity, the fix as built and the
 test or run that covers it. Results come from the named bench on the schematic (estimated wire
 loads, junction areas) at the five corners of the lock, from the trials and mismatch runs that
-the README names, unless the entry says otherwise. The entries L1 to L8 are findings met while the
+the README names, unless the entry says otherwise. The entries L1 to L11 are findings met while the
 core was drawn and simulated from its extraction. Their results come from signoff run on each
 block's own configuration and from signoff/tispor.toml with the four drawn blocks extracted.
 
@@ -291,10 +291,10 @@ block's own configuration and from signoff/tispor.toml with the four drawn block
      - After a wake-up at ss_cross the loop and VREF settle as slowly as the timer, so BOD pulses at
        READY.
      - serious
-     - Timer capacitor 28 um. A wider kick replica removed the pulse but put READY at 110 us at
-       ss_cold.
-     - ready_no_bod with the core extracted: missed at ss_cross, on signoff/pending with its
-       attempts.
+     - Run detector with a two-unit chain and 94 um2 of pfet gate instead of 160 um2, so RUN ends the
+       kick 17 us after PD at ss_cross instead of 27 us and VREF rises to its level from below.
+       Timer capacitor 28 um.
+     - ready_no_bod with the core extracted, wake bench at the five corners (CI).
    * - L8
      - Magic's extraction puts about 43 fF across each 22 um MIM capacitor on top of the kit's
        model.
@@ -302,4 +302,24 @@ block's own configuration and from signoff/tispor.toml with the four drawn block
      - The three sense capacitors carry the same excess, so the tap does not move. Noted in
        doc/layout.rst.
      - sense_tap_ratio 0.3333 at the five corners on the extracted sense.
+   * - L9
+     - The drawn VBP and VBN risers run side by side and couple 35 fF, so a 20 us supply droop at
+       ff_hot halves the loop current and nRST asserts 15 us after VDD has fallen 50 mV under the
+       falling threshold.
+     - serious
+     - The layout script puts VBN beside VSS and VBP beside VDD and keeps their channel tracks
+       apart. 10 fF remain.
+     - function at ff_hot with the core extracted (CI).
+   * - L10
+     - The drawn VSENSE carries 61 fF to VSS, so right after a wake-up at 0 C the capacitive tap is
+       0.327 to 0.329 of VDD and the comparator sees VSENSE 14 mV low at ss_cross.
+     - moderate
+     - XC3 21.85 um square instead of 22 um.
+     - tap_ratio on the supply bench, 0.3323 at ss_cold (signoff sim, core extracted).
+   * - L11
+     - A wake-up at 1.15 V at ss_cold brings READY 193 us after PD, because the run detector's gate
+       node comes down from VDD in 60 us.
+     - moderate
+     - The run detector of L7. READY comes 155 us after PD in a short deck on the extracted core.
+     - function at ss_cold, PD pulse held through the droop to 1.15 V (CI).
 

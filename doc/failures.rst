@@ -336,11 +336,20 @@ VREF charges to 0.59 V, and it then decays over tens of microseconds while the l
 comparator must see VSENSE one hysteresis above VREF, and the extracted tap at ss_cross is 0.3275
 of VDD against 0.3303 on the schematic, so the decision turned good only at READY.
 
-**Fix.** Not found yet. The timer capacitor is 28 um instead of 24 um, which moves READY from 64 to
-90 us after PD at ss_cold, but at ss_cross the reference settled later with the whole core
-extracted and the pulse stayed. VREF capacitors of 1 and 1.5 pF gave the same pulse. A kick replica
-of twice the width removed it, but delayed READY at ss_cold to 110 us, past the 100 us row, and was
-not kept. The row stays on signoff/pending.
+**Fix.** The first three attempts did not remove it. The timer capacitor is 28 um instead of 24 um,
+which moves READY from 64 to 90 us after PD at ss_cold, but at ss_cross the reference settled later
+with the whole core extracted and the pulse stayed. VREF capacitors of 1 and 1.5 pF gave the same
+pulse. A kick replica of twice the width removed it, but delayed READY at ss_cold to 110 us, past
+the 100 us row, and was not kept.
+
+The pulse went with a faster run detector (see "Slow run detector" below). RUN now rises 17 us
+after PD at ss_cross instead of 27 us, while VREF is still near 0.3 V, so the decision turns good
+at once and VREF rises from below to a peak of 0.533 V, 30 mV under VSENSE, before it settles. Two
+other trials are recorded because they traded one row for another. Shrinking the undrawn VBP loads
+(XSP0 and the output block's source units to w=8 l=2) left a 4.6 us margin before READY but put
+READY at ss_cold at 95 us and made a supply droop at ff_hot assert 14 us after the fall ended
+instead of 7 us, because VBP lagged VDD further with less capacitance to VDD. XC3 at 21.85 um
+with the new bias layout (below) but the old detector gave a 4 us margin.
 
 Misses on the schematic of the extracted-core revision
 ------------------------------------------------------
@@ -355,3 +364,82 @@ at ss_cold, none of which the extracted core shows there.
 **Fix.** None yet. The figures are in the README's results table, and the item is on
 signoff/pending (schematic_misses).
 
+
+VBN pulled down on every supply fall
+------------------------------------
+
+**Failure.** With the core extracted, the function bench at ff_hot took VDD in 20 us from 1.98 V
+to 50 mV under the falling threshold, and nRST asserted only 15 us after the fall had ended (two
+errors). On the schematic it asserted at once.
+
+**Cause.** The VBP and VBN risers of the current reference ran side by side over the height of the
+block and coupled 35 fF. On a fall VBP follows VDD and pulled VBN down 28 mV against about 1 pF of
+nmos gate, which halved the loop current at 70 C. VREF then sagged 26 mV (78 mV at VDD) and
+recovered only as fast as the loop does, over tens of microseconds. In a short droop deck on the
+extracted core at ff_hot, deleting that one capacitor brought the assertion to 1.5 us after the
+fall.
+
+**Fix.** The layout script places the VBN riser beside VSS and the VBP riser beside VDD, and keeps
+VBN's channel tracks off VBP's and VDD's. The coupling is 10 fF. In the same deck nRST asserts 7 us
+after the fall with the new riser order and 3 us with XC3 at 21.85 um as well. The rest of the sag
+comes from the device overlaps, which the schematic carries too.
+
+Slow run detector
+-----------------
+
+**Failure.** A wake-up at 1.15 V at ss_cold, which the function bench makes after a PD pulse held
+during a droop, brought READY 193 us after PD, past the bench's 180 us window (three errors). The
+same slowness made the start-up kick last 27 us at ss_cross, long enough to charge VREF to 0.565 V
+(the BOD pulse above).
+
+**Cause.** PD charges the detector's gate node ``sense_gate`` to VDD. After PD falls, the four
+series nmos units discharge it into the diode's |VGS|, and the diode, mirror and falling-trip
+devices put 160 um2 of pfet gate on it. At 1.15 V it took 60 us to come down, after the kick had
+spent 30 us pulling VBP from VDD.
+
+**Fix.** The chain has two units instead of four, so it carries about twice the current, and the
+mirror is narrower to match: diode 7.8/5, mirror 5/5 and falling-trip device 2/15, 94 um2 of gate
+in all. The detector's trips stay where they were: sense rises at 1.02 and falls at 0.49 of the
+running unit current at tt (tests/cases/run_detector_trip.sp, which gave 0.98 and 0.53 for the
+old sizes). In short decks on the extracted core, RUN comes 64 us after PD at 1.15 V at ss_cold and
+READY at 155 us.
+
+A first try kept the four-unit chain and made the three pfets 2.5 um long (49 um2). It brought
+READY at 1.15 V to 160 us, but in mismatch sample 4 at tt the detector's output ``sense`` sat at
+0.6 V while the loop ran, on the threshold of its inverter. On the thresholds bench's slow sweep
+RUN dropped near 1.46 V, and the simulator crawled through that state until signoff stopped the
+run after 30 minutes. With l=5 the same sample holds ``sense`` within 50 mV of VDD.
+
+Capacitive tap under a third with the sense drawn
+-------------------------------------------------
+
+**Failure.** Right after a wake-up at 0 C the extracted sense sat at 0.3266 of VDD with the MIM
+capacitors at their low corner and 0.3291 at their high corner, against 0.3333 when the stack
+currents set it. At ss_cross VSENSE was 14 mV lower at READY than the settled stack gives.
+
+**Cause.** The drawn VSENSE node carries 61 fF to VSS (the n-well of XM3, the bottom plate of XC2
+and its wiring), which the schematic's XC3 of 22 um did not allow for. At 0 C the stack carries too
+little current to correct the capacitive division within a wake-up.
+
+**Fix.** XC3 is 21.85 um square. The tap on the supply bench at ss_cold reads 0.3323 instead of
+0.3295, still under a third, so a fast rise still releases late rather than early.
+
+Latches flipping with their enables closed
+-------------------------------------------
+
+**Failure.** Two whole-macro runs on the extracted core showed a latch change state while its
+enable was closed and its inputs were steady. In the function bench at ff_hot both the reset and
+the brown-out latch went high at 0.91 V on the 1 ms rise from 0.5 V, with TDONE and READY low
+(two errors). In a wake-up deck at ss_cross, with XC3 at 21.85 um on the old bias layout, the
+brown-out latch flipped 34 us after PD, within one 11 ns step that followed a 0.34 us step, and
+BOD stayed high until READY.
+
+**Cause.** Not found. Nothing drives either latch at those instants, so the flips are taken to be
+numerical, as in "Latch flips in the simulator" above. The wake-up deck held with any one of a
+0.5 us or 0.1 us maximum step, method=trap, the default chgtol or the default trtol, and a deck of
+the output block alone, driven by the waveforms of the failing run, held with the project's
+options. A reduced deck at ff_hot with only the 1 ms dip and rise held too, and the function bench
+at ff_hot on the present revision shows no flip.
+
+**Fix.** None. The options were not changed for these two runs, and the item is on
+signoff/pending (latch_flip_cause).

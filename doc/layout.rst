@@ -61,7 +61,10 @@ centroid without end dummies. The 20 res_xhigh_po segments and two dummy bars st
 of 22 bars in the same orientation, ordered L S S L five times (L the loop, S the run detector's
 copy), so both chains share a centroid. Every resistor node has its off pfet and off nfet bound in
 a row above or below the array. The run detector's high-impedance node and its 3 x 3 um MIM
-capacitor stay in one channel, clear of switching wires.
+capacitor stay in one channel, clear of switching wires. The nets that leave a channel rise on
+tracks along the left edge. VBN's riser lies beside VSS and VBP's beside VDD, and no channel track
+of VBN runs next to one of VBP or VDD, because the two lines side by side coupled 35 fF and pulled
+VBN down on every supply fall (doc/failures.rst).
 
 Threshold reference
 -------------------

@@ -24,6 +24,11 @@ proc bias::class {net} {
     return plain
 }
 
+# VBN is held to VSS by its gates and must not ride beside a net that follows VDD
+proc bias::apart {a b} {
+    expr {($a eq "VBN" && $b in {VBP VDD}) || ($b eq "VBN" && $a in {VBP VDD})}
+}
+
 proc bias::snap {v} { expr {round($v * 200.0) / 200.0} }
 
 proc bias::row {name type dir} {
@@ -385,8 +390,10 @@ proc bias::build {ports} {
     set risers [dict create]
     set k 0
     set nets [lsort [dict keys $where]]
-    set order [concat [lmap n $nets {expr {[bias::class $n] eq "switching" ? $n : [continue]}}] VSS VDD \
-        [lmap n $nets {expr {[bias::class $n] eq "plain" ? $n : [continue]}}] \
+    # VBN rides beside VSS and VBP beside VDD. Side by side over the full height the two risers
+    # coupled 35 fF, which pulled VBN down on every supply fall and starved the loop.
+    set order [concat [lmap n $nets {expr {[bias::class $n] eq "switching" ? $n : [continue]}}] VSS VBN \
+        [lmap n $nets {expr {[bias::class $n] eq "plain" && $n ni {VBN VBP} ? $n : [continue]}}] VBP VDD \
         [lmap n $nets {expr {[bias::class $n] eq "sensitive" ? $n : [continue]}}]]
     foreach net $order {
         if {[dict exists $risers $net]} continue
@@ -451,6 +458,12 @@ proc bias::build {ports} {
                         lassign $o n2 a2 b2
                         set c2 [bias::class $n2]
                         if {$c2 ne "plain" && $c2 ne $cls && $a < $b2 + 2.0 && $b > $a2 - 2.0} { set ok 0 }
+                    }
+                }
+                if {$ok && $t > 0} {
+                    foreach o [lindex $used [expr {$t - 1}]] {
+                        lassign $o n2 a2 b2
+                        if {[bias::apart $net $n2] && $a < $b2 + 2.0 && $b > $a2 - 2.0} { set ok 0 }
                     }
                 }
                 if {$ok} {
@@ -671,17 +684,15 @@ bias::put [bias::mos Xsense_inv_n n 0.42 2 1 {VSS sense_inv} sense dir up]
 bias::put [bias::mos Xpd_sense n 0.42 0.5 1 {VSS sense} PD dir up]
 bias::put [bias::mos Xsense_pair n 4 4 1 {sense sense_source} VBN dir up]
 bias::put [bias::mos Xsense_ref_1 n 4 4 1 {sense_gate sense_ref_1} VBN dir up]
-bias::put [bias::mos Xsense_ref_2 n 4 4 1 {sense_ref_1 sense_ref_2} VBN dir up]
-bias::put [bias::mos Xsense_ref_3 n 4 4 1 {sense_ref_2 sense_ref_3} VBN dir up]
-bias::put [bias::mos Xsense_ref_4 n 4 4 1 {sense_ref_3 VSS} VBN dir up]
+bias::put [bias::mos Xsense_ref_2 n 4 4 1 {sense_ref_1 VSS} VBN dir up]
 bias::row detector_p p down
 bias::put [bias::mos Xsense_inv_p p 0.42 0.5 1 {VDD sense_inv} sense]
 bias::put [bias::cap Xsense_cap sense VSS down]
 bias::put [bias::mos Xsense_cascode p 2 1 1 {sense_top sense} VSS]
 bias::put [bias::mos Xsense_switch p 0.42 0.5 1 {sense_hyst sense_top} sense_inv]
-bias::put [bias::mos Xsense_hyst p 5 15 1 {VDD sense_hyst} sense_gate]
-bias::put [bias::mos Xsense_mirror p 5 5 2 {VDD sense_top VDD} sense_gate]
-bias::put [bias::mos Xsense_diode p 7 5 1 {VDD sense_gate} sense_gate]
+bias::put [bias::mos Xsense_hyst p 2 15 1 {VDD sense_hyst} sense_gate]
+bias::put [bias::mos Xsense_mirror p 5 5 1 {VDD sense_top} sense_gate]
+bias::put [bias::mos Xsense_diode p 7.8 5 1 {VDD sense_gate} sense_gate]
 bias::put [bias::mos Xpd_sense_gate p 0.42 0.5 1 {VDD sense_gate} pdb]
 
 # stall detector and logic

@@ -29,7 +29,7 @@ set hold_y -2.8
 # capacitors side by side, bottom edges of the MIM on y = 0, each unit placed by its MIM's right edge
 set right 21
 set caps {}
-foreach k {1 2 3} w {22.6 22.1 22} {
+foreach k {1 2 3} w {22.6 22.1 21.85} {
     set cap [lay::device sky130_fd_pr__cap_mim_m3_1 w $w l $w]
     lassign [lay::layerbox $cap mimcap] mx0 my0 mx1 my1
     lassign [lay::layerbox $cap metal3] bx0 by0 bx1 by1

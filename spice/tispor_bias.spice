@@ -109,16 +109,21 @@ Xkick_nor_nb kick running VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218
 
 * run detector
 * Both sides of the comparison are taken from vbn, so a vbn that still lags a kicked
-* vbp reads as too little current. Half the unit current is weighed against one nmos
-* unit over its own copy of the resistor. With vbn forced and swept over 8 ms at tt,
-* sense rose at 1.21 i0 and fell at 0.65 i0, so the kick must carry the loop above i0.
-Xsense_ref_1 sense_gate VBN sense_ref_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, four in series carry about a quarter
-Xsense_ref_2 sense_ref_1 VBN sense_ref_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, four in series carry about a quarter
-Xsense_ref_3 sense_ref_2 VBN sense_ref_3 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, four in series carry about a quarter
-Xsense_ref_4 sense_ref_3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, four in series carry about a quarter
-Xsense_diode sense_gate sense_gate VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ w 7 trims the mirror gain, rising trip 1.21 i0 at tt
-Xsense_mirror sense_top sense_gate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 1.4 times the diode, about half of i0
-Xsense_hyst sense_hyst sense_gate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a sixth of the mirror, sets the falling trip
+* vbp reads as too little current. The chain's current, mirrored, is weighed against one
+* nmos unit over its own copy of the resistor. With vbn forced and swept over 8 ms at tt
+* (tests/cases/run_detector_trip.sp), sense rose where an nmos unit carried 1.02 of its
+* running current and fell at 0.49, so the kick must carry the loop above its running level.
+* PD charges sense_gate to VDD, and the chain must bring it down after a wake-up. With four
+* units in the chain and 160 um2 of gate on sense_gate, RUN came 100 us after a wake-up at
+* 1.15 V at ss_cold, and at ss_cross the longer kick charged VREF to 0.565 V, which held the
+* decision bad until READY. Two units carry twice the current into 94 um2. Shorter devices
+* would be smaller still, but 2.5 um lengths left sense at 0.6 V while running in one mismatch
+* sample at tt.
+Xsense_ref_1 sense_gate VBN sense_ref_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, two in series carry about half
+Xsense_ref_2 sense_ref_1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, two in series carry about half
+Xsense_diode sense_gate sense_gate VDD VDD sky130_fd_pr__pfet_01v8 w=7.8 l=5 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ w 7.8 trims the mirror gain, rising trip 1.02 of the running current at tt
+Xsense_mirror sense_top sense_gate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about two thirds of the diode, about half of the running current
+Xsense_hyst sense_hyst sense_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a fifth of the mirror, sets the falling trip
 Xsense_switch sense_top sense_inv sense_hyst VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xsense_cascode sense VSS sense_top VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate at vss, so the detector works down to about 1 v
 Xsense_pair sense VBN sense_source VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, matched to the ratio pair

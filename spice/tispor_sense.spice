@@ -27,6 +27,6 @@ XM3 VSS VSS VSENSE VSENSE sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=1
 * capacitive divider matched to the stack
 XC1 top mid sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 $ sized with xc2 and xc3 for the capacitive tap
 XC2 mid VSENSE sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ sized with xc1 and xc3 for the capacitive tap
-XC3 VSENSE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 0.97 pf, at 21.6 um the capacitive tap read 0.3385 and fast rises released early
+XC3 VSENSE VSS sky130_fd_pr__cap_mim_m3_1 w=21.85 l=21.85 $ about 0.96 pf, offsets the 61 fF that the drawn VSENSE carries to VSS, at 21.6 um fast rises released early
 
 .ends tispor_sense

@@ -2,7 +2,7 @@
 
 tispor is a power-on reset and brown-out monitor hard macro in SKY130 for a 1.8 V always-on rail. It holds nRST low while VDD is too low for the always-on logic, raises BOD when the rail browns out while the monitor is settled, and raises READY once it has settled after power-up or wake-up. A self-biased beta-multiplier reference in weak inversion sets every current, so the macro draws about 115 nA while it watches the rail. The threshold is a third of VDD, taken from a stack of three diode-connected PMOS, compared with the gate-source voltage of a diode-connected nfet_01v8_lvt fed by the PTAT reference current. A fall-rate boost from a MIM capacitor on VDD speeds the comparator while the supply falls fast.
 
-The circuit is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_xhigh_po and cap_mim_m3_1. The matching-critical core (current reference, threshold reference, comparator and supply sense) is drawn in Magic from Tcl scripts in layout/, is DRC and LVS clean, and every row of the macro is simulated with those four blocks extracted, at the five corners of the lock (tt, ss_cold, ff_hot, ss_cross, ff_cross) and over 30 mismatch samples at tt. The coarse reset, timer, output block and top assembly are not drawn yet. With the core extracted, ready_no_bod and function miss at some corners and stand on signoff/pending with model_agreement, whose model is not built yet.
+The circuit is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_xhigh_po and cap_mim_m3_1. The matching-critical core (current reference, threshold reference, comparator and supply sense) is drawn in Magic from Tcl scripts in layout/, is DRC and LVS clean, and every row of the macro is simulated with those four blocks extracted, at the five corners of the lock (tt, ss_cold, ff_hot, ss_cross, ff_cross) and over 30 mismatch samples at tt. The coarse reset, timer, output block and top assembly are not drawn yet. With the core extracted every locked row is met but model_agreement, whose model is not built yet and which stands on signoff/pending.
 
 ## Block diagram
 
@@ -129,7 +129,7 @@ doc/layout.rst describes how each drawn block is placed, with its picture. Each 
 
 The block figures come from the blocks' own `signoff run` in the same CI run, on their extracted netlists ("layout"). Each block bench feeds VBP from a diode-connected reference unit carrying the design current (10 nA at 27 C, PTAT), so the row judges that block alone.
 
-The planted faults are in tests/faults. input_finger_swapped.patch puts the gate of one finger of the input pair on INN in the layout script, and LVS catches it. hysteresis_wrong_side.patch and sense_tap_moved.patch change the schematic and the layout script together, so LVS passes under them, and the comparator's comp_hysteresis and the sense's sense_tap_ratio catch them. bod_without_ready.patch changes the output block's schematic and fails ready_no_bod at every corner, but that row already misses at ss_cross without it, so signoff cannot count it as caught and it stands on signoff/pending.
+The planted faults are in tests/faults. input_finger_swapped.patch puts the gate of one finger of the input pair on INN in the layout script, and LVS catches it. hysteresis_wrong_side.patch and sense_tap_moved.patch change the schematic and the layout script together, so LVS passes under them, and the comparator's comp_hysteresis and the sense's sense_tap_ratio catch them. bod_without_ready.patch changes the output block's schematic so that BOD no longer waits for READY, and ready_no_bod catches it.
 
 ## Benches
 
@@ -174,4 +174,4 @@ On the schematic of the same revision (`signoff sim --schematic`, eight runs sha
 
 ## Records
 
-doc/design_review.rst is the review table, with each finding of the plan's reviews and of the drawn core, its fix as built and the run that covers it. doc/layout.rst describes the drawn blocks. doc/failures.rst keeps every design failure met, with its cause and fix. tests/cases holds two small decks: res_false_point.sp starts the current reference with its resistor top at 1000 V and shows that it returns, and latch_flip.sp takes the latches through the coarse reset release, where they flip at 10 us steps and hold at 2 us. tests/faults holds the planted faults, each a patch that signoff applies to a copy.
+doc/design_review.rst is the review table, with each finding of the plan's reviews and of the drawn core, its fix as built and the run that covers it. doc/layout.rst describes the drawn blocks. doc/failures.rst keeps every design failure met, with its cause and fix. tests/cases holds three small decks: res_false_point.sp starts the current reference with its resistor top at 1000 V and shows that it returns, latch_flip.sp takes the latches through the coarse reset release, where they flip at 10 us steps and hold at 2 us, and run_detector_trip.sp prints the run detector's rising and falling trips as a share of the running unit current. tests/faults holds the planted faults, each a patch that signoff applies to a copy.
