@@ -5,12 +5,19 @@ CONFIG := signoff/tispor.toml
 CONFIGS := $(DRAWN:%=signoff/%.toml) $(CONFIG)
 RUN := build/signoff/tispor.sim.powerup/spec/powerup/tt/run.log
 
+# Icarus model bench, parameters as -P options (MODEL_FLAGS='-Ptb_tispor.VREF_V=0.5')
+IVERILOG := iverilog -g2012 -Wall
+MODEL_FLAGS :=
+
+# the model bench runs without the kit
+ifneq ($(filter-out model-test clean,$(or $(MAKECMDGOALS),all)),)
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds sky130A)
 endif
+endif
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all powerup test tolerance layout plots clean
+.PHONY: all powerup test model-test tolerance layout plots clean
 
 all: powerup
 
@@ -18,8 +25,36 @@ powerup: layout
 	signoff sim $(CONFIG) powerup --corner tt
 	@grep '^event' $(RUN)
 
+# the model bench must pass, and fail on every planted fault in model/faults
+model-test:
+	@command -v iverilog >/dev/null && command -v vvp >/dev/null && command -v patch >/dev/null \
+	  || { echo "model-test needs iverilog, vvp and patch on the PATH" >&2; exit 1; }
+	@rm -rf build/model && mkdir -p build/model/faults
+	$(IVERILOG) $(MODEL_FLAGS) -o build/model/tb_tispor.vvp model/tispor.sv model/tb_tispor.sv
+	@vvp -n build/model/tb_tispor.vvp > build/model/tb_tispor.log 2>&1; status=$$?; \
+	cat build/model/tb_tispor.log; \
+	if [ $$status -ne 0 ] || ! grep -q '^tb_tispor PASS' build/model/tb_tispor.log; then \
+	  echo "model bench did not pass, see build/model/tb_tispor.log" >&2; exit 1; \
+	fi
+	@patches=$$(ls model/faults/*.patch 2>/dev/null); \
+	[ -n "$$patches" ] || { echo "no planted faults in model/faults" >&2; exit 1; }; \
+	for patch in $$patches; do \
+	  name=$$(basename $$patch .patch); copy=build/model/faults/$$name; \
+	  mkdir -p $$copy/model && cp model/tispor.sv $$copy/model/ && \
+	  patch -s -p1 -F0 --no-backup-if-mismatch -d $$copy < $$patch \
+	    || { echo "fault $$name: patch does not apply" >&2; exit 1; }; \
+	  $(IVERILOG) $(MODEL_FLAGS) -o $$copy/tb_tispor.vvp $$copy/model/tispor.sv model/tb_tispor.sv \
+	    > $$copy/compile.log 2>&1 || { cat $$copy/compile.log; echo "fault $$name: does not compile" >&2; exit 1; }; \
+	  vvp -n $$copy/tb_tispor.vvp > $$copy/tb_tispor.log 2>&1; status=$$?; \
+	  summary=$$(grep '^tb_tispor FAIL:' $$copy/tb_tispor.log); \
+	  if [ $$status -eq 0 ] || [ -z "$$summary" ]; then \
+	    echo "fault $$name: the bench did not report it, see $$copy/tb_tispor.log" >&2; exit 1; \
+	  fi; \
+	  echo "fault $$name caught: $$summary"; \
+	done
+
 # every configuration runs, and the target fails if any of them neither passes nor stays open
-test: layout
+test: model-test layout
 	@mkdir -p build/test; failed=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -2,7 +2,7 @@
 
 tispor is a power-on reset and brown-out monitor hard macro in SKY130 for a 1.8 V always-on rail. It holds nRST low while VDD is too low for the always-on logic, raises BOD when the rail browns out while the monitor is settled, and raises READY once it has settled after power-up or wake-up. A self-biased beta-multiplier reference in weak inversion sets every current, so the macro draws about 115 nA while it watches the rail. The threshold is a third of VDD, taken from a stack of three diode-connected PMOS, compared with the gate-source voltage of a diode-connected nfet_01v8_lvt fed by the PTAT reference current. A fall-rate boost from a MIM capacitor on VDD speeds the comparator while the supply falls fast.
 
-The circuit is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_xhigh_po and cap_mim_m3_1. The matching-critical core (current reference, threshold reference, comparator and supply sense) is drawn in Magic from Tcl scripts in layout/, is DRC and LVS clean, and every row of the macro is simulated with those four blocks extracted, at the five corners of the lock (tt, ss_cold, ff_hot, ss_cross, ff_cross) and over 30 mismatch samples at tt. The coarse reset, timer, output block and top assembly are not drawn yet. With the core extracted every locked row is met but model_agreement, whose model is not built yet and which stands on signoff/pending.
+The circuit is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_xhigh_po and cap_mim_m3_1. The matching-critical core (current reference, threshold reference, comparator and supply sense) is drawn in Magic from Tcl scripts in layout/, is DRC and LVS clean, and every row of the macro is simulated with those four blocks extracted, at the five corners of the lock (tt, ss_cold, ff_hot, ss_cross, ff_cross) and over 30 mismatch samples at tt. The coarse reset, timer, output block and top assembly are not drawn yet. With the core extracted every locked row is met but model_agreement, which stands on signoff/pending because no bench yet compares the model in model/ with the transistors.
 
 ## Block diagram
 
@@ -79,7 +79,7 @@ VBP also biases the comparator and the output stage, and PD reaches every block 
 | rising_threshold_mismatch | at most 1.67 | V | schematic | 1.431 to 1.4987 (30) |  |  |  |  |
 | rising_threshold_mismatch | at most 1.67 | V | core extracted | 1.4523 to 1.5036 (30) |  |  |  |  |
 
-The table is printed by `tclsh scripts/results.tcl "schematic=SCHEMATIC_CSV" "core extracted=CI_CSV"`. The core-extracted lines come from the values.csv that `signoff run signoff/tispor.toml` left in `.ci/run` on a clean clone of the design revision that this text describes, with the current reference, threshold reference, comparator and sense extracted (capacitance only) and the coarse reset, timer and output block from their schematic. The schematic lines come from `signoff sim --schematic` of the same revision at the five corners and over 30 tt samples for the mismatch rows; signoff sim prints the rows that the specification states at tt at every corner, where signoff run judges them at tt only. A count in parentheses is the number of values behind a range (ramp times, wake-ups or mismatch samples). model_agreement has no figure, because the model is not built yet. release_fast_ramp and tap_ratio are project rows of signoff/tispor.toml.
+The table is printed by `tclsh scripts/results.tcl "schematic=SCHEMATIC_CSV" "core extracted=CI_CSV"`. The core-extracted lines come from the values.csv that `signoff run signoff/tispor.toml` left in `.ci/run` on a clean clone of the design revision that this text describes, with the current reference, threshold reference, comparator and sense extracted (capacitance only) and the coarse reset, timer and output block from their schematic. The schematic lines come from `signoff sim --schematic` of the same revision at the five corners and over 30 tt samples for the mismatch rows; signoff sim prints the rows that the specification states at tt at every corner, where signoff run judges them at tt only. A count in parentheses is the number of values behind a range (ramp times, wake-ups or mismatch samples). model_agreement has no figure, because no bench yet compares the model's falling threshold with the transistors'. release_fast_ramp and tap_ratio are project rows of signoff/tispor.toml.
 
 Three locked rows miss with the core extracted: ready_no_bod at ss_cross, function at ff_hot, ss_cold and ss_cross, and model_agreement. The schematic of the same revision misses too, in other places: reset_hold on the 1 ms rise at ff_hot (an early release), ready_no_bod in one wake-up at tt and function at ss_cold. The revision's changes (lvt width 0.9 um, VREF capacitor 1.5 pF, timer capacitor 28 um) were chosen on the extracted core, and doc/failures.rst records the attempts. Every miss is on signoff/pending.
 
@@ -99,13 +99,14 @@ signoff is a tool that the project needs. It must be on the PATH, with ngspice a
 
 ```
 make            # whole-circuit power-up, droop and brown-out at tt, prints when nRST, BOD and READY change
-make test       # signoff run on every configuration in signoff/, which .ci/run calls
+make test       # the model bench, then signoff run on every configuration in signoff/, which .ci/run calls
+make model-test # the real-number model's Icarus bench and its planted faults (model/README.md), without the kit
 make layout     # the drawn blocks' GDS in build/gds, from the Magic scripts in layout/
 make plots      # the layout pictures in doc/plots, with KLayout's Python module ($PYTHON_EXE)
 make tolerance  # every bench at tt with reltol=1e-4 and a quarter of each maximum step, against the configured set
 ```
 
-Magic, netgen and KLayout must be on the PATH as well. `make test` builds the layout first and runs the drawn blocks' own configurations (signoff/tispor_vref.toml, tispor_sense.toml, tispor_comp.toml, tispor_bias.toml) before the macro's, signoff/tispor.toml.
+Magic, netgen and KLayout must be on the PATH as well, and Icarus Verilog (iverilog and vvp) and patch for the model bench. `make test` runs the model bench, builds the layout and then runs the drawn blocks' own configurations (signoff/tispor_vref.toml, tispor_sense.toml, tispor_comp.toml, tispor_bias.toml) before the macro's, signoff/tispor.toml.
 
 ## Layout
 
