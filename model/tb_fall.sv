@@ -1,0 +1,59 @@
+`timescale 1ns / 1ps
+
+// The model's falling threshold on the thresholds bench's slow fall (1 mV/ms), printed for the
+// model bench. Every parameter can be set with iverilog -Ptb_fall.NAME=value.
+module tb_fall;
+
+  parameter real TAP_RATIO = 0.33329;
+  parameter real VREF_V = 0.46836;
+  parameter real HYST_V = 0.068661;
+  parameter real RESPONSE_S = 0.31e-6;
+  parameter real COARSE_V = 0.94;
+  parameter real RUN_MIN_V = 1.0;
+  parameter real START_S = 10e-6;
+  parameter real READY_S = 48.2e-6;
+  parameter real VDD_START = 1.8;
+
+  real vdd = 0.0;
+  logic pd = 1'b0;
+  wire nrst, bod, ready;
+  real vfall = 0.0;
+  bit fell = 0;
+
+  tispor #(
+    .TAP_RATIO(TAP_RATIO), .VREF_V(VREF_V), .HYST_V(HYST_V), .RESPONSE_S(RESPONSE_S),
+    .COARSE_V(COARSE_V), .RUN_MIN_V(RUN_MIN_V), .START_S(START_S), .READY_S(READY_S)
+  ) dut (.VDD(vdd), .PD(pd), .nRST(nrst), .BOD(bod), .READY(ready));
+
+  always @(negedge nrst)
+    if (!fell && ready) begin
+      vfall = vdd;
+      fell = 1;
+    end
+
+  initial begin
+    // power-up in 100 us
+    repeat (1000) begin
+      vdd += VDD_START / 1000.0;
+      #100;
+    end
+    vdd = VDD_START;
+
+    #((START_S + READY_S) * 1s + 100us);
+    if (ready !== 1'b1 || nrst !== 1'b1)
+      $fatal(1, "not released before the fall: READY %b nRST %b", ready, nrst);
+
+    // slow fall, 10 uV every 10 us
+    while (!fell && vdd > COARSE_V) begin
+      vdd -= 10e-6;
+      #10us;
+    end
+    #((RESPONSE_S) * 1s + 1us);
+    if (!fell)
+      $fatal(1, "nRST never fell above the coarse level");
+
+    $display("vfall_model_v = %.6f", vfall);
+    $finish;
+  end
+
+endmodule
