@@ -10,7 +10,7 @@ $(error PDK_ROOT must name the folder that holds sky130A)
 endif
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all powerup test tolerance layout plots clean
+.PHONY: all powerup test calc calc-test tolerance layout plots clean
 
 all: powerup
 
@@ -19,7 +19,7 @@ powerup: layout
 	@grep '^event' $(RUN)
 
 # every configuration runs, and the target fails if any of them neither passes nor stays open
-test: layout
+test: calc-test layout
 	@mkdir -p build/test; failed=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -40,6 +40,16 @@ tolerance: layout
 	  echo "build/tolerance/tispor_tight.toml $$bench tight"; \
 	done | xargs -P 4 -L 1 sh -c 'signoff sim $$0 $$1 --corner tt --samples 0 > build/tolerance/$$1.$$2.log 2>&1' && \
 	tclsh scripts/tolerance.tcl report $$benches | tee build/tolerance/report.txt
+
+# hand-calculation sheet against the operating point after a power-up at tt
+calc:
+	tclsh calc/fit.tcl
+	tclsh calc/run.tcl
+	tclsh calc/tispor_calc.tcl build/calc/tispor.op build/calc/constants.txt > build/calc/sheet.txt
+	@cat build/calc/sheet.txt
+
+calc-test:
+	tclsh calc/tests/all.tcl
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
