@@ -81,7 +81,8 @@ Cw_vbn vbn 0 10f
 save v(vdd) v(run) v(tdone) v(clrb) v(vref)
 tran 0.1u 2500u 0 2u
 let half = 0.5*v(vdd)
-meas tran t_clear when v(clrb)=half rise=1
+meas tran t_low when v(vdd)=0.4 rise=1
+meas tran t_clear when v(clrb)=half rise=last from=\$&t_low to=100u
 meas tran coarse_v find v(vdd) at=\$&t_clear
 meas tran t_run when v(run)=half rise=1 from=200u
 meas tran t_done when v(tdone)=half rise=1 from=200u
