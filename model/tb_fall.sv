@@ -25,8 +25,9 @@ module tb_fall;
     .COARSE_V(COARSE_V), .RUN_MIN_V(RUN_MIN_V), .START_S(START_S), .READY_S(READY_S)
   ) dut (.VDD(vdd), .PD(pd), .nRST(nrst), .BOD(bod), .READY(ready));
 
+  // a threshold under the coarse level shows as the coarse level
   always @(negedge nrst)
-    if (!fell && ready) begin
+    if (!fell) begin
       vfall = vdd;
       fell = 1;
     end
@@ -44,13 +45,13 @@ module tb_fall;
       $fatal(1, "not released before the fall: READY %b nRST %b", ready, nrst);
 
     // slow fall, 10 uV every 10 us
-    while (!fell && vdd > COARSE_V) begin
+    while (!fell && vdd > 0.0) begin
       vdd -= 10e-6;
       #10us;
     end
     #((RESPONSE_S) * 1s + 1us);
     if (!fell)
-      $fatal(1, "nRST never fell above the coarse level");
+      $fatal(1, "nRST never fell");
 
     $display("vfall_model_v = %.6f", vfall);
     $finish;

@@ -134,18 +134,22 @@ echo \"tap_ratio = \$&tap_ratio\"
     return [list [figure $text vref_v] [figure $text tap_ratio]]
 }
 lassign [settle settle_first $vdd] vref tap
-set level [format %.4f [expr {$vref / $tap}]]
+set level [format %.4f [expr {max($vref / $tap, $run_min + 0.15)}]]
 lassign [settle settle_trip $level] vref tap
 
 # comparator with its real bias and the output block's gain stage
 # INP falls through VREF at 1 mV/ms and returns, then falls at the rate that a 10 us supply
-# fall gives VSENSE, for the response time.
+# fall gives VSENSE, for the response time. The comparator is fitted at the trip's supply, or
+# at the corner's where the trip lies under the 1.20 V of the specification's window (a tap
+# fault), because the gain stage does not switch at 1 V.
 set slope [expr {$tap * $vdd / 10e-6}]
+set supply [expr {$level >= 1.2 ? $level : $vdd}]
 set top [expr {$vref + 0.04}]
 set low [expr {$vref - 0.015}]
 set fast_end [expr {100e-3 + 0.14 / $slope}]
+set stop [expr {$fast_end + 20e-6}]
 set text [simulate comparator "model fit: comparator trip, hysteresis and response" "
-Vsup vdd 0 pwl(0 0 100u $level)
+Vsup vdd 0 pwl(0 0 100u $supply)
 Vpd pd 0 0
 Xbias vdd 0 pd vbp vbn run tispor_bias
 Xvref vdd 0 vbp vref tispor_vref
@@ -166,7 +170,7 @@ Xhyst_buf_p hyst hyst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 
 Xhyst_buf_n hyst hyst_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .control
 save v(vdd) v(inp) v(vref) v(gain)
-tran 1u $fast_end 0 20u
+tran 1u $stop 0 20u
 let gap = v(gain) - 0.5*v(vdd)
 let input = v(inp) - v(vref)
 meas tran t_fall when gap=0 rise=1 from=2m
@@ -218,11 +222,16 @@ set vfall_model [figure $text vfall_model_v]
 puts "vfall_model_v = $vfall_model"
 
 # the whole macro on the thresholds bench's slow fall
+# The coarse pass turns at 0.6 V instead of 1.18 V, so a trip below the specification's window
+# is still found and compared.
 set bench [open [file join $root bench/thresholds.sp]]
 set body [read $bench]
 close $bench
 regsub {^[^\n]*\n} $body {} body
 regsub -all -line {^\.include .*$} $body {} body
+if {![regsub {vturn=1\.18 vback=1\.181} $body {vturn=0.6 vback=0.601} body]} {
+    fail "bench/thresholds.sp no longer turns at 1.18 V"
+}
 set text [simulate macro "model fit: whole-macro thresholds" $body]
 set vfall [figure $text vfall_v]
 puts "vfall_macro_v = $vfall"

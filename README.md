@@ -42,54 +42,37 @@ VBP also biases the comparator and the output stage, and PD reaches every block 
 
 | row | limit | unit | netlist | tt | ss_cold | ff_hot | ss_cross | ff_cross |
 |---|---|---|---|---|---|---|---|---|
-| active_current | at most 250 | nA | schematic | 116.32 | 93.5 | 204.22 | 120.91 | 128.53 |
-| active_current | at most 250 | nA | core extracted | 116.24 |  |  |  |  |
-| active_current_stretch | at most 120 (stretch) | nA | schematic | 116.32 | 93.5 | 204.22 | 120.91 | 128.53 |
-| active_current_stretch | at most 120 (stretch) | nA | core extracted | 116.24 |  |  |  |  |
-| powerdown_current | at most 20 | nA | schematic | 0.084355 | 0.033364 | 5.2761 | 0.032398 | 4.1983 |
-| powerdown_current | at most 20 | nA | core extracted | 0.085173 |  |  |  |  |
-| falling_threshold | at least 1.20 at most 1.58 | V | schematic | 1.406 | 1.4938 | 1.3109 | 1.5395 | 1.2578 |
-| falling_threshold | at least 1.20 at most 1.58 | V | core extracted | 1.406 | 1.4935 | 1.3108 | 1.5393 | 1.2578 |
-| falling_threshold_stretch | at least 1.30 at most 1.52 (stretch) | V | schematic | 1.406 | 1.4938 | 1.3109 | 1.5395 | 1.2578 |
-| falling_threshold_stretch | at least 1.30 at most 1.52 (stretch) | V | core extracted | 1.406 | 1.4935 | 1.3108 | 1.5393 | 1.2578 |
-| rising_threshold | at most 1.67 | V | schematic | 1.4747 | 1.5609 | 1.3831 | 1.609 | 1.3278 |
-| rising_threshold | at most 1.67 | V | core extracted | 1.4747 | 1.5614 | 1.3831 | 1.6094 | 1.3278 |
-| hysteresis | at least 30 at most 90 | mV | schematic | 68.624 | 67.083 | 72.212 | 69.529 | 70.005 |
-| hysteresis | at least 30 at most 90 | mV | core extracted | 68.661 | 67.885 | 72.257 | 70.103 | 69.986 |
-| reset_hold | at most 10 | % | schematic | 0.00025527 to 0.00067484 (2) | 0.00030592 to 0.00098089 (2) | 0.0004893 to 100 (2) | 0.00017295 to 0.00098134 (2) | 0.00037965 to 100 (2) |
-| reset_hold | at most 10 | % | core extracted | 0.00025438 to 0.00066947 (2) | 0.00031214 to 0.00097227 (2) | 0.00033869 to 0.00050524 (2) | 0.00017255 to 0.00098463 (2) | 0.00034468 to 0.00038943 (2) |
-| startup | at most 100 | us | schematic | 0 to 53.9 (2) | 0 to 85.47 (2) | 0 to 32.07 (2) | 0 to 59.39 (2) | 0 to 56.5 (2) |
-| startup | at most 100 | us | core extracted | 0 to 54.79 (2) | 0 to 85.8 (2) | 0 to 33 (2) | 0 to 60.79 (2) | 0 to 57.75 (2) |
-| ready_time | at most 100 | us | schematic | 56.013 to 56.795 (7) | 87.685 to 88.662 (7) | 34.267 to 34.763 (7) | 61.536 to 62.114 (7) | 58.651 to 59.455 (7) |
-| ready_time | at most 100 | us | core extracted | 58.201 to 58.96 (7) | 89.516 to 90.366 (7) | 36.224 to 36.753 (7) | 64.387 to 65.375 (7) | 61.249 to 62.063 (7) |
-| ready_no_bod | at most 10 | % | schematic | 0.00056784 to 101.64 (7) | 0.00039928 to 0.0015985 (8) | 0.0008628 to 0.0024762 (8) | 0.00039796 to 0.0015283 (8) | 0.00064864 to 0.0028362 (8) |
-| ready_no_bod | at most 10 | % | core extracted | 0.00056046 to 0.0013288 (8) | 0.00039913 to 0.0009285 (7) | 0.00085403 to 0.0017736 (8) | 101.71 to 101.71 (2) | 0.0006123 to 0.0017401 (8) |
-| reference_stability | at most 1 | mV | schematic | 0.54222 | 0.028869 | 0.035134 | 0.067206 | 0.64845 |
-| reference_stability | at most 1 | mV | core extracted | 0.48228 | 0.045832 | 0.050845 | 0.071133 | 0.60895 |
-| function_typical | at most 0 |  | schematic | 0 | 3 | 0 | 0 | 0 |
+| active_current | at most 250 | nA | core extracted | 118.72 |  |  |  |  |
+| active_current_stretch | at most 120 (stretch) | nA | core extracted | 118.72 |  |  |  |  |
+| powerdown_current | at most 20 | nA | core extracted | 0.085172 |  |  |  |  |
+| falling_threshold | at least 1.20 at most 1.58 | V | core extracted | 1.406 | 1.4937 | 1.3108 | 1.5393 | 1.2577 |
+| falling_threshold_mismatch | at least 1.20 at most 1.58 | V | core extracted | 1.3849 to 1.437 (30) |  |  |  |  |
+| falling_threshold_stretch | at least 1.30 at most 1.52 (stretch) | V | core extracted | 1.406 | 1.4937 | 1.3108 | 1.5393 | 1.2577 |
+| rising_threshold | at most 1.67 | V | core extracted | 1.4746 | 1.5611 | 1.3831 | 1.6092 | 1.3278 |
+| rising_threshold_mismatch | at most 1.67 | V | core extracted | 1.452 to 1.507 (30) |  |  |  |  |
+| hysteresis | at least 30 at most 90 | mV | core extracted | 68.646 | 67.399 | 72.296 | 69.871 | 70.085 |
+| reset_hold | at most 10 | % | core extracted | 0.00025436 to 0.00067017 (2) | 0.0001726 to 0.0009847 (2) | 0.00033876 to 0.00050679 (2) | 0.0001725 to 0.00098422 (2) | 0.00034453 to 0.00038692 (2) |
+| startup | at most 100 | us | core extracted | 0 to 47.94 (2) | 0 to 76.66 (2) | 0 to 28.08 (2) | 0 to 51.63 (2) | 0 to 51.08 (2) |
+| ready_time | at most 100 | us | core extracted | 50.88 to 51.199 (7) | 79.918 to 80.238 (7) | 30.951 to 31.143 (7) | 54.288 to 54.891 (7) | 54.147 to 54.46 (7) |
+| ready_no_bod | at most 10 | % | core extracted | 0.00056048 to 0.0012842 (8) | 0.00039908 to 0.00093386 (7) | 0.00085414 to 0.0017573 (8) | 0.00039784 to 0.0010496 (7) | 0.00061258 to 0.0017191 (8) |
+| reference_stability | at most 1 | mV | core extracted | 0.496 | 0.065497 | 0.035705 | 0.043012 | 0.61105 |
 | function_typical | at most 0 |  | core extracted | 0 |  |  |  |  |
-| function | at most 0 |  | schematic | 0 | 3 | 0 | 0 | 0 |
-| function | at most 0 |  | core extracted | 0 | 3 | 4 | 2 | 0 |
-| release_fast_ramp | at most 1 | us | schematic | 0 | 0.01 | 0 | 0 | 0 |
-| release_fast_ramp | at most 1 | us | core extracted | 0 | 0 | 0 | 2.41 | 0 |
-| tap_ratio | at least 0.32 at most 0.35 |  | schematic | 0.33335 | 0.3357 | 0.33331 | 0.33503 | 0.33332 |
-| tap_ratio | at least 0.32 at most 0.35 |  | core extracted | 0.33329 | 0.32951 | 0.33331 | 0.32754 | 0.33332 |
-| falling_threshold_mismatch | at least 1.20 at most 1.58 | V | schematic | 1.3632 to 1.4286 (30) |  |  |  |  |
-| falling_threshold_mismatch | at least 1.20 at most 1.58 | V | core extracted | 1.3846 to 1.4329 (30) |  |  |  |  |
-| rising_threshold_mismatch | at most 1.67 | V | schematic | 1.431 to 1.4987 (30) |  |  |  |  |
-| rising_threshold_mismatch | at most 1.67 | V | core extracted | 1.4523 to 1.5036 (30) |  |  |  |  |
+| function | at most 0 |  | core extracted | 0 | 0 | 0 | 0 | 0 |
+| release_fast_ramp | at most 1 | us | core extracted | 0 | 0 | 0 | 0 | 0 |
+| tap_ratio | at least 0.32 at most 0.35 |  | core extracted | 0.33332 | 0.3324 | 0.33331 | 0.33049 | 0.33332 |
+| model_agreement | at most 15 | mV | model against core extracted | 1.34 | 1.99 | 3.00 | 0.98 | 0.14 |
 
-The table is printed by `tclsh scripts/results.tcl "schematic=SCHEMATIC_CSV" "core extracted=CI_CSV"`. The core-extracted lines come from the values.csv that `signoff run signoff/tispor.toml` left in `.ci/run` on a clean clone of the design revision that this text describes, with the current reference, threshold reference, comparator and sense extracted (capacitance only) and the coarse reset, timer and output block from their schematic. The schematic lines come from `signoff sim --schematic` of the same revision at the five corners and over 30 tt samples for the mismatch rows; signoff sim prints the rows that the specification states at tt at every corner, where signoff run judges them at tt only. A count in parentheses is the number of values behind a range (ramp times, wake-ups or mismatch samples). model_agreement has no figure, because no bench yet compares the model's falling threshold with the transistors'. release_fast_ramp and tap_ratio are project rows of signoff/tispor.toml.
+The table is printed by `tclsh scripts/results.tcl "core extracted=CI_CSV"` from the values.csv that `signoff run signoff/tispor.toml` left in `.ci/run` on a clean clone of the design revision that this text describes (commit "Faster run detector, VBN riser away from VBP and VDD, XC3 21.85 um"), with the current reference, threshold reference, comparator and sense extracted (capacitance only) and the coarse reset, timer and output block from their schematic. That run had no model bench yet, so the model_agreement line comes from `signoff sim signoff/tispor.toml model --corner CORNER` at each corner of the same design. A count in parentheses is the number of values behind a range (ramp times, wake-ups or mismatch samples). release_fast_ramp and tap_ratio are project rows of signoff/tispor.toml. The schematic of this revision has not been simulated, so the table has no schematic lines.
 
-Three locked rows miss with the core extracted: ready_no_bod at ss_cross, function at ff_hot, ss_cold and ss_cross, and model_agreement. The schematic of the same revision misses too, in other places: reset_hold on the 1 ms rise at ff_hot (an early release), ready_no_bod in one wake-up at tt and function at ss_cold. The revision's changes (lvt width 0.9 um, VREF capacitor 1.5 pF, timer capacitor 28 um) were chosen on the extracted core, and doc/failures.rst records the attempts. Every miss is on signoff/pending.
+Every locked row is met at the five corners and over the 30 tt samples with the core extracted. The active current at tt, 118.7 nA, is within 1.3 nA of the stretch row's 120 nA, because the run detector's chain now carries about half a unit current instead of a quarter. The changes that brought ready_no_bod, function and release_fast_ramp into their limits (a faster run detector, the VBN riser kept away from VBP and VDD, XC3 at 21.85 um) and the trials before them are in doc/failures.rst.
 
 | further run, core extracted | tt | ss_cold | ff_hot | ss_cross | ff_cross |
 |---|---|---|---|---|---|
 | VDD at nRST assertion, 10 us fall (V) | 1.350 | 1.419 | 1.208 | 1.454 | 1.197 |
-| VDD at nRST assertion, 1 ms fall (V) | 1.383 | 1.482 | 1.290 | 1.537 | 1.236 |
-| boost diode current at the trip, 10 us fall (nA) | 169 | 58 | 170 | 12 | 182 |
-| rising threshold on the 10 ms rise (V) | 1.4893 | 1.5759 | 1.3903 | 1.6327 | 1.3352 |
-| tap ratio at that release | 0.3310 | 0.3313 | 0.3331 | 0.3294 | 0.3325 |
+| VDD at nRST assertion, 1 ms fall (V) | 1.386 | 1.472 | 1.292 | 1.527 | 1.238 |
+| boost diode current at the trip, 10 us fall (nA) | 170 | 58 | 171 | 22 | 182 |
+| rising threshold on the 10 ms rise (V) | 1.4822 | 1.5640 | 1.3891 | 1.6218 | 1.3346 |
+| tap ratio at that release | 0.3329 | 0.3338 | 0.3328 | 0.3319 | 0.3327 |
 
 The further runs are the ramp bench's printed figures in the same CI run. The bench reads VDD on a 0.1 us output grid, so the assertion voltages on the 10 us fall are quantised to about 18 to 20 mV.
 
@@ -99,14 +82,16 @@ signoff is a tool that the project needs. It must be on the PATH, with ngspice a
 
 ```
 make            # whole-circuit power-up, droop and brown-out at tt, prints when nRST, BOD and READY change
-make test       # the model bench, then signoff run on every configuration in signoff/, which .ci/run calls
+make test       # the model's and the calculation sheet's tests, then signoff run on every configuration in signoff/, which .ci/run calls
 make model-test # the real-number model's Icarus bench and its planted faults (model/README.md), without the kit
+make calc-test  # the hand-calculation sheet's tcltest suite (calc/README.md), without the kit
+make calc       # the hand-calculation sheet against the operating point of a power-up at tt
 make layout     # the drawn blocks' GDS in build/gds, from the Magic scripts in layout/
 make plots      # the layout pictures in doc/plots, with KLayout's Python module ($PYTHON_EXE)
 make tolerance  # every bench at tt with reltol=1e-4 and a quarter of each maximum step, against the configured set
 ```
 
-Magic, netgen and KLayout must be on the PATH as well, and Icarus Verilog (iverilog and vvp) and patch for the model bench. `make test` runs the model bench, builds the layout and then runs the drawn blocks' own configurations (signoff/tispor_vref.toml, tispor_sense.toml, tispor_comp.toml, tispor_bias.toml) before the macro's, signoff/tispor.toml.
+Magic, netgen and KLayout must be on the PATH as well, and Icarus Verilog (iverilog and vvp) and patch for the model. `make test` runs the model's Icarus bench and the calculation sheet's tests, builds the layout and then runs the drawn blocks' own configurations (signoff/tispor_vref.toml, tispor_sense.toml, tispor_comp.toml, tispor_bias.toml) before the macro's, signoff/tispor.toml.
 
 ## Layout
 
@@ -122,7 +107,7 @@ doc/layout.rst describes how each drawn block is placed, with its picture. Each 
 
 | row | limit | unit | netlist | tt | ss_cold | ff_hot | ss_cross | ff_cross |
 |---|---|---|---|---|---|---|---|---|
-| reference_current | at least 7 at most 14 | nA | layout | 10.002 | 7.8913 | 13.577 | 10.739 | 9.814 |
+| reference_current | at least 7 at most 14 | nA | layout | 10.001 | 7.8898 | 13.577 | 10.738 | 9.8139 |
 | vref | at least 0.400 at most 0.527 | V | layout | 0.46836 | 0.50335 | 0.42781 | 0.50335 | 0.42769 |
 | comp_offset | at least -5 at most 5 | mV | layout | 1.8175 | 2.4075 | 1.5275 | 2.4075 | 1.5175 |
 | comp_hysteresis | at least 10 at most 30 | mV | layout | 22.65 | 22.461 | 23.569 | 22.46 | 23.59 |
@@ -130,7 +115,7 @@ doc/layout.rst describes how each drawn block is placed, with its picture. Each 
 
 The block figures come from the blocks' own `signoff run` in the same CI run, on their extracted netlists ("layout"). Each block bench feeds VBP from a diode-connected reference unit carrying the design current (10 nA at 27 C, PTAT), so the row judges that block alone.
 
-The planted faults are in tests/faults. input_finger_swapped.patch puts the gate of one finger of the input pair on INN in the layout script, and LVS catches it. hysteresis_wrong_side.patch and sense_tap_moved.patch change the schematic and the layout script together, so LVS passes under them, and the comparator's comp_hysteresis and the sense's sense_tap_ratio catch them. bod_without_ready.patch changes the output block's schematic so that BOD no longer waits for READY, and ready_no_bod catches it.
+The planted faults are in tests/faults. input_finger_swapped.patch puts the gate of one finger of the input pair on INN in the layout script, and LVS catches it. hysteresis_wrong_side.patch and sense_tap_moved.patch change the schematic and the layout script together, so LVS passes under them, and the comparator's comp_hysteresis and the sense's sense_tap_ratio catch them. bod_without_ready.patch changes the output block's schematic so that BOD no longer waits for READY, and ready_no_bod catches it. The model has planted faults of its own in model/faults, which `make model-test` applies to a copy and requires its Icarus bench to report.
 
 ## Benches
 
@@ -161,17 +146,17 @@ On that revision `make tolerance` reran every bench at tt with reltol=1e-4 and a
 
 ### CPU time
 
-Analysis time that ngspice reports for one run (one thread), printed by `tclsh scripts/cputime.tcl build/signoff/tispor` from the run logs of `.ci/run` on a clean clone of this revision, with the core extracted and eight runs sharing eight cores. ramp gives the mean of its two ramp times with the longer in parentheses, thresholds at tt the mean over the nominal run and 30 samples, and wake includes the rerun of the planted BOD fault.
+Analysis time that ngspice reports for one run (one thread), printed by `tclsh scripts/cputime.tcl build/signoff/tispor` from the run logs of `.ci/run` on a clean clone of the design commit named under Results, with the core extracted and eight runs sharing eight cores. ramp gives the mean of its two ramp times with the longer in parentheses, thresholds at tt the mean over the nominal run and 30 samples, and wake the mean of the nominal run and the rerun under the planted BOD fault, with the longer in parentheses.
 
 | bench | tt | ss_cold | ff_hot | ss_cross | ff_cross |
 |---|---|---|---|---|---|
-| supply | 35.1 | 33.6 | 48.0 | 40.7 | 38.8 |
-| thresholds | 31.6 (31 runs, longest 50.8) | 19.4 | 19.4 | 25.3 | 25.8 |
-| ramp | 91.6 (95.5) | 81.8 (84.9) | 480.0 (877.4) | 83.0 (88.6) | 428.6 (762.4) |
-| wake | 229.4 | 220.3 | 251.3 | 236.4 | 218.2 |
-| function | 382.0 | 355.6 | 457.4 | 354.4 | 723.8 |
+| supply | 37.2 | 56.5 | 50.2 | 54.7 | 40.7 |
+| thresholds | 33.3 (31 runs, longest 53.8) | 30.4 | 21.8 | 30.9 | 26.2 |
+| ramp | 70.6 (70.6) | 67.4 (68.1) | 74.1 (77.5) | 71.0 (71.7) | 70.9 (71.2) |
+| wake | 258.2 (292.1) | 248.1 (274.8) | 260.6 (296.6) | 247.1 (272.9) | 257.5 (282.5) |
+| function | 366.3 | 374.8 | 608.1 | 350.5 | 501.5 |
 
-On the schematic of the same revision (`signoff sim --schematic`, eight runs sharing eight cores) function took 217 to 294 s, wake 152 to 167 s and ramp 58 to 68 s. The extracted netlists carry several hundred small coupling capacitors, and which of them sets the shorter steps has not been isolated. function, wake and the 1 ms ramp at ff take more than 2 minutes of one core, which is on signoff/pending. `.ci/run` on a clean clone of this revision took 27 min 57 s on eight cores: about 2 minutes for the four block configurations and the layout, 1,413 s for the macro's rows and 213 s for the planted BOD fault.
+The model bench is not in that run. Run alone with `signoff sim`, it took 130 to 140 s of one core a corner, about 20 s of it in Icarus and the block decks and the rest in the macro's slow fall, which it shares with the thresholds bench. Before the bias layout kept VBN away from VBP, the 1 ms ramp at ff took up to 877 s, and it now takes 71 to 78 s. function and wake still take more than 2 minutes of one core, which is on signoff/pending. `.ci/run` on a clean clone of the design commit took 24 min 13 s on eight cores, 303 s of it for the planted BOD fault.
 
 ## Records
 
