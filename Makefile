@@ -100,3 +100,13 @@ plots: layout
 
 clean:
 	rm -rf build
+
+# datasheet plots at tt with the core extracted, the thresholds from the values.csv of a signoff run
+VALUES := build/signoff/tispor/spec/values.csv
+
+.PHONY: datasheet-plots
+datasheet-plots: layout
+	signoff sim $(CONFIG) powerup --corner tt --samples 0
+	signoff sim $(CONFIG) wake --corner tt --samples 0
+	signoff sim $(CONFIG) ramp --corner tt --samples 0 --at tramp=10u
+	tclsh scripts/datasheet_plots.tcl $(VALUES) doc/plots

@@ -30,7 +30,7 @@ extracted (capacitance only).
      - vref
    * - tispor_sense
      - 75 x 33
-     - 2,514
+     - 2,509
      - 197
      - sense_tap_ratio
    * - tispor_comp
@@ -39,9 +39,9 @@ extracted (capacitance only).
      - 378
      - comp_offset, comp_hysteresis
    * - tispor_bias
-     - 104 x 133
-     - 13,717
-     - 873
+     - 104 x 134
+     - 13,883
+     - 868
      - reference_current
 
 Areas and wiring are the figures of each block's ``signoff run`` in CI at this revision.
