@@ -6,7 +6,7 @@ CONFIGS := $(DRAWN:%=signoff/%.toml) $(CONFIG)
 RUN := build/signoff/tispor.sim.powerup/spec/powerup/tt/run.log
 
 # Icarus model bench, parameters as -P options (MODEL_FLAGS='-Ptb_tispor.VREF_V=0.5')
-IVERILOG := iverilog -g2012 -Wall
+IVERILOG := iverilog -g2012 -Wall -Imodel
 MODEL_FLAGS :=
 
 # the model bench runs without the kit

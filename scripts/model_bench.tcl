@@ -213,7 +213,7 @@ set vvp [file join $dir fall.vvp]
 set overrides {}
 dict for {name value} $parameters { lappend overrides -Ptb_fall.$name=$value }
 lappend overrides -Ptb_fall.VDD_START=$vdd
-if {[catch {exec iverilog -g2012 -o $vvp {*}$overrides \
+if {[catch {exec iverilog -g2012 -I$root/model -o $vvp {*}$overrides \
         $root/model/tispor.sv $root/model/tb_fall.sv 2>@1} message]} {
     fail "iverilog: $message"
 }

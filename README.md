@@ -88,6 +88,7 @@ make calc-test  # the hand-calculation sheet's tcltest suite (calc/README.md), w
 make calc       # the hand-calculation sheet against the operating point of a power-up at tt
 make layout     # the drawn blocks' GDS in build/gds, from the Magic scripts in layout/
 make plots      # the layout pictures in doc/plots, with KLayout's Python module ($PYTHON_EXE)
+make datasheet-plots # the datasheet's waveform and threshold plots, with gnuplot
 make tolerance  # every bench at tt with reltol=1e-4 and a quarter of each maximum step, against the configured set
 ```
 
@@ -117,6 +118,14 @@ The block figures come from the blocks' own `signoff run` in the same CI run, on
 
 The planted faults are in tests/faults. input_finger_swapped.patch puts the gate of one finger of the input pair on INN in the layout script, and LVS catches it. hysteresis_wrong_side.patch and sense_tap_moved.patch change the schematic and the layout script together, so LVS passes under them, and the comparator's comp_hysteresis and the sense's sense_tap_ratio catch them. bod_without_ready.patch changes the output block's schematic so that BOD no longer waits for READY, and ready_no_bod catches it. The model has planted faults of its own in model/faults, which `make model-test` applies to a copy and requires its Icarus bench to report.
 
+## Model and hand calculation
+
+model/tispor.sv is a real-number SystemVerilog model of the macro for chip simulations and long records, with the divider ratio, VREF, hysteresis, falling response, coarse level, reference start-up and READY timer as parameters (model/README.md). Its own Icarus bench, model/tb_tispor.sv, checks power-ups on 10 us, 1 ms and 10 ms ramps, PD pulses, brown-outs and recovery and fails on any unknown output above the coarse level. The bench named model in signoff/tispor.toml fits the parameters at each corner from block simulations on the extracted core, runs the model on a slow fall and holds its falling threshold within 15 mV of the macro's (model_agreement, 0.1 to 3 mV at the five corners in `signoff sim` runs of this revision). The planted sense-tap fault moves the model's fitted tap and threshold and fails that row.
+
+calc/ holds the hand-calculation sheet: square-law and weak-inversion estimates of every transistor, with body effect and ro = VA/ID, beside the operating point of the running macro at tt, with the deviation, a likely cause and a region check (calc/README.md). At tt 289 of 290 transistors sit in their intended region, and the main bias devices agree within 10 %.
+
+doc/datasheet.md is the datasheet, with its plots made by `make datasheet-plots`.
+
 ## Benches
 
 Each bench of signoff/tispor.toml is a plain ngspice deck on the whole macro. VDD comes through 10 Ω and PD through 1 kΩ with 1 ns edges, and nRST, BOD and READY each drive 50 fF and a kit inverter. Every bench powers the macro up from 0 V before it measures. The extracted blocks keep their net names but not their device names, so the thresholds and ramp benches read the currents of the tap's lower stack device and capacitor and of the boost diode from copies of those devices, driven at the same node through a buffer.
@@ -129,6 +138,7 @@ Each bench of signoff/tispor.toml is a plain ngspice deck on the whole macro. VD
 | wake | power-up with PD high, PD falls, a 100 us PD pulse, PD pulses of 1, 3 and 10 us after READY and 20 us into a wake-up | ready_us from every last PD fall, bod_peak_pct, vbn_ripple_mv |
 | function | power-up, PD pulses of 0.5 to 10 us after READY and during a wake-up, supply steps between 1.98 and 1.71 V in 1 us, a slow droop to 1.15 V, droops to 0.8 and 1.1 V returning 20 mV under the falling threshold, fast dips inside the hysteresis band after a brown-out, dips to 0.5 V on 10 us, 100 us and 1 ms ramps with a PD pulse on the last rise, droops to 1.25 and 1.15 V in power-down | errors |
 | powerup | power-up, droop to 1.55 V, brown-out to 1.25 V, recovery | events of nRST, BOD and READY |
+| model | a command (scripts/model_bench.tcl): four block decks at the corner, the fitted model in Icarus on a slow fall, and the macro on the thresholds bench's slow fall with its coarse pass turned at 0.6 V | vfall_error_mv, vfall_model_v, vfall_macro_v, the fitted parameters |
 
 The function bench captures the falling threshold of its own run on the slow droop (the supply is tracked until nRST falls) and places the returns of its deep droops and the hysteresis-band case relative to that capture, so each corner and sample is tested just below its own threshold. In ramp, the rising threshold is the slow rise's last release before the hold, and the slow rise itself counts in nrst_low_pct from 0.8 V up to it. vtrip_v is the VDD at which the comparator input changes sign on the 10 us fall, and assert_delay_us the time from there to nRST.
 

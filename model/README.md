@@ -28,24 +28,24 @@ In normal operation READY rises START_S + READY_S after VDD passes RUN_MIN_V on 
 
 While PD is high, READY and BOD are low and nRST keeps the level it had when PD rose. A droop below RUN_MIN_V stops the reference, which clears READY and leaves both latches holding. A droop below COARSE_V also pulls nRST and BOD low. In both cases the wake-up repeats when VDD returns. A PD pin that is undriven or unknown is treated as high, so the outputs stay known in a chip simulation that leaves it open. The outputs start low at time zero and are never unknown.
 
-The model leaves out the slower response of the comparator at a small overdrive. On the 1 ms fall at tt the transistors assert nRST at 1.383 V, 23 mV under the static threshold, where the model asserts 0.31 us after the crossing (under 1 mV at that rate). It also leaves out the coarse reset's hysteresis of about 10 mV, any delay on a rising supply, and the supply current.
+The model leaves out the slower response of the comparator at a small overdrive. On the 1 ms fall at tt the transistors assert nRST at 1.383 V, 23 mV under the static threshold, where the model asserts 1.3 us after the crossing (about 1 mV at that rate). It also leaves out the coarse reset's hysteresis of about 10 mV, any delay on a rising supply, and the supply current.
 
 ## Parameters
 
-Every default is the tt value. The figures come from the core-extracted lines of the results in the top-level README, which are the project's CI run on the revision that this model was written against.
+Every default is the tt value, kept once in model/defaults.svh, that the model bench (below) fitted from block simulations with the core extracted, `signoff sim signoff/tispor.toml model --corner tt`.
 
-| parameter | meaning | default | source |
+| parameter | meaning | default | fitted from |
 |---|---|---|---|
-| TAP_RATIO | VSENSE / VDD | 0.33329 | tap_ratio row, supply bench |
-| VREF_V | threshold reference (V) | 0.46836 | vref row of tispor_vref on its extracted layout |
-| HYST_V | rising minus falling threshold at VDD (V) | 0.068661 | hysteresis row, thresholds bench |
-| RESPONSE_S | falling-threshold crossing to nRST low (s) | 0.31e-6 | ramp bench, 10 us fall: nRST low at 1.350 V, 56 mV under the 1.406 V threshold at 0.18 V/us, read on a 0.1 us grid |
-| COARSE_V | VDD below which nRST is held low (V) | 0.94 | design value of the coarse reset in spice/tispor_coarse.spice, no row measures it |
-| RUN_MIN_V | lowest VDD at which the reference runs (V) | 1.0 | design value of the run detector in spice/tispor_bias.spice, no row measures it |
-| START_S | PD fall or power-up to RUN (s) | 10e-6 | estimate, no run separates RUN from READY at tt (RUN came 17 us after PD at ss_cross, doc/failures.rst) |
-| READY_S | RUN to READY (s) | 48.2e-6 | ready_time row, 58.2 us from PD low to READY, less START_S |
+| TAP_RATIO | VSENSE / VDD | 0.3332 | sense with the reference, 300 ms at the expected trip, so the stack's currents set it |
+| VREF_V | threshold reference plus the comparator's input offset on a falling input (V) | 0.46803 | the same run for VREF, the comparator's slow input ramp for the offset |
+| HYST_V | rising minus falling threshold at VDD (V) | 0.069516 | comparator's input hysteresis over TAP_RATIO |
+| RESPONSE_S | falling-threshold crossing to nRST low (s) | 1.3e-6 | comparator and gain stage on an input fall at the rate of a 10 us supply fall |
+| COARSE_V | VDD below which nRST is held low (V) | 0.94421 | coarse reset's last CLRB rise on a 100 us power-up |
+| RUN_MIN_V | lowest VDD at which the reference runs (V) | 0.83894 | RUN falling on a 2 ms droop to 0.5 V |
+| START_S | PD fall to RUN (s) | 12.465e-6 | reference, timer and coarse reset with the comparator and threshold reference on VBP |
+| READY_S | RUN to READY (s) | 41.43e-6 | the same run, RUN to TDONE |
 
-With these defaults VFALL is 1.4053 V against the 1.406 V of the falling_threshold row and VRISE is 1.4739 V against 1.4747 V. The 10 us rise of the ramp bench is consistent with RUN_MIN_V and the wake-up time: READY came 54.79 us after VDD reached 90 %, which is 58.2 us after VDD passed 1.0 V.
+With these defaults VFALL is 1.4047 V against the macro's 1.406 V on the thresholds bench's slow fall, and VRISE is 1.4742 V.
 
 The parameters of a corner are set on the instance in a chip bench:
 
@@ -57,11 +57,25 @@ The testbench has the same parameters at its top level and passes them down, so 
 
 ```
 make model-test MODEL_FLAGS='-Ptb_tispor.VREF_V=0.5 -Ptb_tispor.HYST_V=0.07'
-iverilog -g2012 -Ptb_tispor.START_S=17e-6 -o build/model/tb_tispor.vvp model/tispor.sv model/tb_tispor.sv
+iverilog -g2012 -Imodel -Ptb_tispor.START_S=17e-6 -o build/model/tb_tispor.vvp model/tispor.sv model/tb_tispor.sv
 vvp -n build/model/tb_tispor.vvp
 ```
 
-A per-corner fit of the parameters from block simulations is not built yet. Note that the block rows taken as they stand do not give the falling threshold at every corner: at ss_cold the vref row (0.50335 V) over the tap_ratio row (0.32951, read at 1.8 V) gives 1.5276 V, where falling_threshold is 1.4935 V. The fit must therefore take VREF and the tap at the trip, or fit VREF_V to the falling threshold itself.
+## Fit at each corner
+
+scripts/model_bench.tcl is the command of the bench named model in signoff/tispor.toml. At each corner it simulates the blocks through the corner's header and the configured netlists (the drawn blocks extracted), in four decks: the reference with the timer and coarse reset (COARSE_V, START_S, READY_S, RUN_MIN_V), the reference with the threshold reference and sense held at the corner's supply and then at the expected trip for 300 ms (VREF and TAP_RATIO), and the comparator with its real bias and the output block's gain stage (offset, hysteresis, RESPONSE_S). It then runs model/tb_fall.sv in Icarus with those parameters on a slow fall, runs the whole macro on the thresholds bench's slow fall, and prints vfall_error_mv, the distance between the two falling thresholds. It exits non-zero when a simulation fails or a fit finds nothing. The row model_agreement holds the distance to 15 mV.
+
+| corner | TAP_RATIO | VREF_V (V) | HYST_V (mV) | START_S (us) | READY_S (us) | model VFALL (V) | macro VFALL (V) | distance (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.3332 | 0.4680 | 69.5 | 12.5 | 41.4 | 1.4046 | 1.4060 | 1.34 |
+| ss_cold | 0.3333 | 0.4971 | 68.6 | 15.8 | 69.1 | 1.4917 | 1.4937 | 1.99 |
+| ff_hot | 0.3331 | 0.4356 | 77.5 | 9.4 | 23.1 | 1.3078 | 1.3108 | 3.00 |
+| ss_cross | 0.3333 | 0.5127 | 70.0 | 15.6 | 40.4 | 1.5383 | 1.5393 | 0.97 |
+| ff_cross | 0.3329 | 0.4187 | 68.6 | 13.1 | 44.1 | 1.2576 | 1.2577 | 0.14 |
+
+The figures come from `signoff sim signoff/tispor.toml model --corner CORNER` on this revision, one corner a run. The model's threshold sits 0.1 to 3 mV under the macro's because the comparator is fitted on a slow input ramp with VDD held, while the macro's supply falls at 1 mV/ms.
+
+The planted sense-tap fault (tests/faults/sense_tap_moved.patch) moves the fitted tap to 0.655 and the model's falling threshold to the coarse level, 0.944 V at tt, while the macro's nRST falls at 1.057 V, so model_agreement fails by 113 mV. signoff/tispor.toml lists it as a fault of that row.
 
 ## Testbench
 
