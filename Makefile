@@ -100,3 +100,41 @@ plots: layout
 
 clean:
 	rm -rf build
+
+# records: the model at every corner, fitted by the model bench, and the transistors at tt
+RECORD_CORNERS := tt ss_cold ff_hot ss_cross ff_cross
+
+.PHONY: records records-fit records-model records-macro records-reference
+
+records: records-model records-macro records-reference
+	@tclsh scripts/records.tcl compare > build/records/compare.txt; status=$$?; cat build/records/compare.txt; exit $$status
+
+# one corner at a time, because every run of the model bench shares one folder
+# A non-zero exit can come from the model_agreement row alone, so it is printed and the
+# parameters are judged from command.log, which records.tcl requires complete.
+records-fit: layout
+	@for corner in $(RECORD_CORNERS); do \
+	  rm -rf build/records/model/$$corner build/signoff/tispor.sim.model/spec/model/$$corner; \
+	  mkdir -p build/records/model/$$corner; \
+	  echo "signoff sim $(CONFIG) model --corner $$corner"; \
+	  signoff sim $(CONFIG) model --corner $$corner > build/records/model/$$corner/sim.log 2>&1; \
+	  status=$$?; \
+	  if [ $$status -ne 0 ]; then cat build/records/model/$$corner/sim.log; echo "signoff sim exited $$status at $$corner"; fi; \
+	  for file in command.log header.spice; do \
+	    cp build/signoff/tispor.sim.model/spec/model/$$corner/$$file build/records/model/$$corner/ \
+	      || { echo "no $$file from the model bench at $$corner" >&2; exit 1; }; \
+	  done; \
+	done
+
+records-model: records-fit
+	@tclsh scripts/records.tcl model $(RECORD_CORNERS) > build/records/model.txt; status=$$?; cat build/records/model.txt; exit $$status
+
+records-macro:
+	@mkdir -p build/records/macro
+	ngspice -b bench/records/ramp_droop.sp > build/records/macro/ramp_droop.log 2>&1 \
+	  || { tail -n 20 build/records/macro/ramp_droop.log; exit 1; }
+	@tclsh scripts/records.tcl macro > build/records/macro.txt; status=$$?; cat build/records/macro.txt; exit $$status
+
+records-reference:
+	@mkdir -p build/records/reference
+	@tclsh scripts/records.tcl reference > build/records/reference.txt; status=$$?; cat build/records/reference.txt; exit $$status
