@@ -1,17 +1,18 @@
 `timescale 1ns / 1ps
+`include "defaults.svh"
 
 // Power-up ramp and slow droop for the records, with the parameters of one corner given as
 // -Ptb_records.NAME=value. Every change of nRST, BOD and READY is printed with the supply.
 module tb_records;
 
-  parameter real TAP_RATIO = 0.33329;
-  parameter real VREF_V = 0.46836;
-  parameter real HYST_V = 0.068661;
-  parameter real RESPONSE_S = 0.31e-6;
-  parameter real COARSE_V = 0.94;
-  parameter real RUN_MIN_V = 1.0;
-  parameter real START_S = 10e-6;
-  parameter real READY_S = 48.2e-6;
+  parameter real TAP_RATIO = `TISPOR_TAP_RATIO;
+  parameter real VREF_V = `TISPOR_VREF_V;
+  parameter real HYST_V = `TISPOR_HYST_V;
+  parameter real RESPONSE_S = `TISPOR_RESPONSE_S;
+  parameter real COARSE_V = `TISPOR_COARSE_V;
+  parameter real RUN_MIN_V = `TISPOR_RUN_MIN_V;
+  parameter real START_S = `TISPOR_START_S;
+  parameter real READY_S = `TISPOR_READY_S;
   parameter real VDD_TOP = 1.8;
   parameter real VDD_LOW = 1.15;
 

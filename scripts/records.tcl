@@ -105,7 +105,7 @@ proc run_model {corners} {
         set overrides {}
         dict for {name value} $parameters { lappend overrides -Ptb_records.$name=$value }
         set vvp [file join $dir tb_records.vvp]
-        if {[catch {exec iverilog -g2012 -Wall -o $vvp {*}$overrides \
+        if {[catch {exec iverilog -g2012 -Wall -I[file join $root model] -o $vvp {*}$overrides \
                 [file join $root model tispor.sv] [file join $root model tb_records.sv] 2>@1} message]} {
             fail "iverilog at $corner: $message"
         }

@@ -89,6 +89,7 @@ make calc       # the hand-calculation sheet against the operating point of a po
 make layout     # the drawn blocks' GDS in build/gds, from the Magic scripts in layout/
 make plots      # the layout pictures in doc/plots, with KLayout's Python module ($PYTHON_EXE)
 make datasheet-plots # the datasheet's waveform and threshold plots, with gnuplot
+make records    # the model fitted at every corner on a 10 ms ramp and a slow droop, the same on the transistors at tt, VREF over temperature
 make tolerance  # every bench at tt with reltol=1e-4 and a quarter of each maximum step, against the configured set
 ```
 
@@ -167,6 +168,38 @@ Analysis time that ngspice reports for one run (one thread), printed by `tclsh s
 | function | 366.3 | 374.8 | 608.1 | 350.5 | 501.5 |
 
 The model bench is not in that run. Run alone with `signoff sim`, it took 130 to 140 s of one core a corner, about 20 s of it in Icarus and the block decks and the rest in the macro's slow fall, which it shares with the thresholds bench. Before the bias layout kept VBN away from VBP, the 1 ms ramp at ff took up to 877 s, and it now takes 71 to 78 s. function and wake still take more than 2 minutes of one core, which is on signoff/pending. `.ci/run` on a clean clone of the design commit took 24 min 13 s on eight cores, 303 s of it for the planted BOD fault.
+
+## Long records
+
+The records are made outside CI by `make records PDK_ROOT=/opt/pdk`, which writes build/records/. `make records-fit` runs `signoff sim signoff/tispor.toml model --corner X` at each corner in turn, so the model's parameters are fitted from the extracted core (the coarse reset, timer and output block from their schematic). `make records-model` then drives the model through model/tb_records.sv: a 10 ms ramp from 0 V to the corner's VDD, a 2 ms hold, and a droop to 1.15 V and back over 50 ms each way. `make records-macro` runs the same stimulus at tt on the schematic of the whole macro (`ngspice -b bench/records/ramp_droop.sp`, 119 s of analysis). `make records-reference` powers up the current reference and threshold reference on the schematic at tt with a transient (bench/records/reference.sp) and reads them at 2 ms. The falling threshold it prints is VREF divided by the model bench's tap ratio at tt, 0.333199.
+
+The tables come from one `make records` run of 13 min 24 s on one core, made before the model bench's coarse level was read from the last CLRB rise above 0.4 V, so that run fitted COARSE_V near 0 V at ff_hot and ff_cross, where it now fits 0.82 V at ff_hot (`signoff sim ... model --corner ff_hot`). The stimulus never goes below 1.15 V, so the events are unaffected. On the 10 ms ramp at tt the schematic releases nRST 12.8 mV below the model's rising threshold, and the cause has not been looked into.
+
+| event, model (VDD in V, time in ms) | tt | ss_cold | ff_hot | ss_cross | ff_cross |
+|---|---|---|---|---|---|
+| READY and BOD rise, ramp | 0.9517, 5.287 | 1.0330, 6.041 | 0.7760, 3.920 | 1.0281, 6.012 | 0.7551, 4.416 |
+| nRST rises, BOD falls, ramp | 1.4742, 8.190 | 1.5604, 9.125 | 1.3854, 6.997 | 1.6084, 9.406 | 1.3263, 7.756 |
+| nRST falls, BOD rises, droop | 1.4046, 42.413 | 1.4917, 31.492 | 1.3077, 52.497 | 1.5383, 27.330 | 1.2576, 52.393 |
+| nRST rises, BOD falls, return | 1.4742, 86.936 | 1.5603, 98.635 | 1.3853, 76.173 | 1.6083, 102.918 | 1.3262, 77.736 |
+
+| event at tt | model VDD (V) | schematic VDD (V) | difference (mV) | model (ms) | schematic (ms) |
+|---|---|---|---|---|---|
+| BOD rises, ramp | 0.9517 | 0.9515 | 0.2 | 5.287 | 5.286 |
+| READY rises, ramp | 0.9517 | 0.9518 | -0.1 | 5.287 | 5.288 |
+| nRST rises, BOD falls, ramp | 1.4742 | 1.4614 | 12.8 | 8.190 | 8.119 |
+| nRST falls, BOD rises, droop | 1.4046 | 1.4078 | -3.2 | 42.413 | 42.164 |
+| nRST rises, BOD falls, return | 1.4742 | 1.4798 | -5.6 | 86.936 | 87.371 |
+
+The kit's res_xhigh_po computes its body resistance from an expression, and ngspice then drops the model's temperature coefficient, so the simulated reference current is PTAT: it rises by 1.145 from 27 to 70 C, against 1.143 for absolute temperature. The sensitivity run scales the length of all 20 res_xhigh_po segments (loop and run detector) by 1 + tc1 (T - 27 C) with tc1 = -2.5e-3 per kelvin, the coefficient that the design's budget assumes. The kit's model card gives it as an expression, which was not evaluated here.
+
+| temperature (C), schematic, tt | reference current (nA) | VREF (V) | falling threshold (V) | with tc1: current (nA) | VREF (V) | falling threshold (V) |
+|---|---|---|---|---|---|---|
+| 0 | 9.359 | 0.48113 | 1.4440 | 8.756 (-6.4 %) | 0.47794 | 1.4344 (-9.6 mV) |
+| 27 | 10.286 | 0.46969 | 1.4096 | | | |
+| 50 | 11.079 | 0.46061 | 1.3824 | | | |
+| 70 | 11.778 | 0.45314 | 1.3600 | 13.224 (+12.3 %) | 0.45998 | 1.3805 (+20.5 mV) |
+
+With the coefficient the falling threshold moves 20.5 mV up at 70 C and 9.6 mV down at 0 C, so the 0 to 70 C spread at tt shrinks from 84 to 54 mV. Over the last 0.2 ms every reference run moved less than 0.003 % in current and 0.002 mV in VREF. The transistor ramp and droop were not run on the extracted layout or at corners other than tt, and the temperature runs were made at tt only.
 
 ## Records
 
