@@ -141,7 +141,7 @@ records-model: records-fit
 
 records-macro:
 	@mkdir -p build/records/macro
-	ngspice -b bench/records/ramp_droop.sp > build/records/macro/ramp_droop.log 2>&1 \
+	ngspice -b records/ramp_droop.sp > build/records/macro/ramp_droop.log 2>&1 \
 	  || { tail -n 20 build/records/macro/ramp_droop.log; exit 1; }
 	@tclsh scripts/records.tcl macro > build/records/macro.txt; status=$$?; cat build/records/macro.txt; exit $$status
 

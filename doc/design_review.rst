@@ -32,7 +32,8 @@ block's own configuration and from signoff/tispor.toml with the four drawn block
      - serious
      - VREF from a diode-connected nfet_01v8_lvt of W/L 1/40 in two 20 um segments at 10 nA.
      - falling_threshold 1.2387 to 1.5199 V and rising_threshold at most 1.5898 V at the five
-       corners. Met. The temperature sweep of VREF is on the pending list.
+       corners. Met. The recorded temperature sweep at tt (make records-reference, schematic) gives
+       VREF 0.4811 V at 0 C and 0.4531 V at 70 C, -0.40 mV/K (README, Long records).
    * - O3
      - The sense stack carries femtoamps, so gmin and capacitance set the tap.
      - serious
@@ -84,7 +85,7 @@ block's own configuration and from signoff/tispor.toml with the four drawn block
    * - M5
      - A droop during power-down causes no reset above the coarse level.
      - minor
-     - Stated as the power-down behaviour. The datasheet is on the pending list.
+     - Stated as the power-down behaviour in doc/datasheet.md.
      - function, droops to 1.25 V and 1.15 V in power-down. 0 errors at the five corners in signoff run. Met.
    * - B1
      - The falling-ramp budget leaves 0.3 us on a 10 us fall at the ff crossing.
@@ -114,7 +115,9 @@ block's own configuration and from signoff/tispor.toml with the four drawn block
      - minor
      - Devices longer than 20 um as series segments, no W 0.42 with long L, the loop resistor sized
        from the effective width.
-     - Every bench runs at the five corners without a model error. Met.
+     - Every bench runs at the five corners without a model error. Met. The hand-calculation
+       sheet's region check at tt (make calc, schematic) finds 289 of 290 transistors in their
+       intended region (calc/README.md).
    * - R1
      - Well capacitance of each stack device raises the tap on a fast ramp, so nRST stays low after
        READY on a 10 us rise to 1.71 V at the ss crossing with mismatch.

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Records outside CI, from the project's root:
 #   tclsh scripts/records.tcl model CORNER...   the model on the ramp and droop at each fitted corner
-#   tclsh scripts/records.tcl macro             events of bench/records/ramp_droop.sp at tt
+#   tclsh scripts/records.tcl macro             events of records/ramp_droop.sp at tt
 #   tclsh scripts/records.tcl compare           model against schematic at tt
 #   tclsh scripts/records.tcl reference         VREF and the reference current against temperature
 
@@ -157,7 +157,7 @@ proc run_macro {} {
     if {![regexp -line {^end: nrst (\S+) v, bod (\S+) v, ready (\S+) v$} $text -> nrst bod ready]} {
         fail "no end line in $path"
     }
-    puts "schematic events at tt, bench/records/ramp_droop.sp"
+    puts "schematic events at tt, records/ramp_droop.sp"
     puts ""
     puts "| event | VDD (V) | time (ms) |"
     puts "|---|---|---|"
@@ -219,9 +219,9 @@ proc run_compare {} {
 proc reference_run {name temperature scale} {
     global root records
     set dir [file join $records reference]
-    set deck [slurp [file join $root bench records reference.sp]]
+    set deck [slurp [file join $root records reference.sp]]
     if {[regsub -line {^\.temp 27$} $deck ".temp $temperature" deck] != 1} {
-        fail "no .temp line in bench/records/reference.sp"
+        fail "no .temp line in records/reference.sp"
     }
     if {$scale != 1.0} {
         set bias [slurp [file join $root spice tispor_bias.spice]]
@@ -231,7 +231,7 @@ proc reference_run {name temperature scale} {
         set copy [file join $dir tispor_bias_$name.spice]
         spill $copy $bias
         if {[regsub -line {^\.include spice/tispor_bias\.spice$} $deck ".include $copy" deck] != 1} {
-            fail "no bias include in bench/records/reference.sp"
+            fail "no bias include in records/reference.sp"
         }
     }
     spill [file join $dir $name.sp] $deck

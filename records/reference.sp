@@ -1,5 +1,5 @@
 tispor reference current and VREF after a power-up at tt
-* run from the project root: ngspice -b bench/records/reference.sp
+* run from the project root: ngspice -b records/reference.sp
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/tispor_bias.spice
 .include spice/tispor_vref.spice

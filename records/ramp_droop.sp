@@ -1,5 +1,5 @@
 tispor 10 ms power-up ramp and slow droop through both thresholds at tt
-* run from the project root: ngspice -b bench/records/ramp_droop.sp
+* run from the project root: ngspice -b records/ramp_droop.sp
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/tispor_bias.spice
 .include spice/tispor_sense.spice

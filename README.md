@@ -171,7 +171,7 @@ The model bench is not in that run. Run alone with `signoff sim`, it took 130 to
 
 ## Long records
 
-The records are made outside CI by `make records PDK_ROOT=/opt/pdk`, which writes build/records/. `make records-fit` runs `signoff sim signoff/tispor.toml model --corner X` at each corner in turn, so the model's parameters are fitted from the extracted core (the coarse reset, timer and output block from their schematic). `make records-model` then drives the model through model/tb_records.sv: a 10 ms ramp from 0 V to the corner's VDD, a 2 ms hold, and a droop to 1.15 V and back over 50 ms each way. `make records-macro` runs the same stimulus at tt on the schematic of the whole macro (`ngspice -b bench/records/ramp_droop.sp`, 119 s of analysis). `make records-reference` powers up the current reference and threshold reference on the schematic at tt with a transient (bench/records/reference.sp) and reads them at 2 ms. The falling threshold it prints is VREF divided by the model bench's tap ratio at tt, 0.333199.
+The records are made outside CI by `make records PDK_ROOT=/opt/pdk`, which writes build/records/. `make records-fit` runs `signoff sim signoff/tispor.toml model --corner X` at each corner in turn, so the model's parameters are fitted from the extracted core (the coarse reset, timer and output block from their schematic). `make records-model` then drives the model through model/tb_records.sv: a 10 ms ramp from 0 V to the corner's VDD, a 2 ms hold, and a droop to 1.15 V and back over 50 ms each way. `make records-macro` runs the same stimulus at tt on the schematic of the whole macro (`ngspice -b records/ramp_droop.sp`, 119 s of analysis). `make records-reference` powers up the current reference and threshold reference on the schematic at tt with a transient (records/reference.sp) and reads them at 2 ms. The falling threshold it prints is VREF divided by the model bench's tap ratio at tt, 0.333199.
 
 The tables come from one `make records` run of 13 min 24 s on one core, made before the model bench's coarse level was read from the last CLRB rise above 0.4 V, so that run fitted COARSE_V near 0 V at ff_hot and ff_cross, where it now fits 0.82 V at ff_hot (`signoff sim ... model --corner ff_hot`). The stimulus never goes below 1.15 V, so the events are unaffected. On the 10 ms ramp at tt the schematic releases nRST 12.8 mV below the model's rising threshold, and the cause has not been looked into.
 
