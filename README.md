@@ -2,7 +2,7 @@
 
 tispor is a power-on reset and brown-out monitor hard macro in SKY130 for a 1.8 V always-on rail. It holds nRST low while VDD is too low for the always-on logic, raises BOD when the rail browns out while the monitor is settled, and raises READY once it has settled after power-up or wake-up. A self-biased beta-multiplier reference in weak inversion sets every current, so the macro draws about 115 nA while it watches the rail. The threshold is a third of VDD, taken from a stack of three diode-connected PMOS, compared with the gate-source voltage of a diode-connected nfet_01v8_lvt fed by the PTAT reference current. A fall-rate boost from a MIM capacitor on VDD speeds the comparator while the supply falls fast.
 
-The circuit is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_xhigh_po and cap_mim_m3_1. The matching-critical core (current reference, threshold reference, comparator and supply sense) is drawn in Magic from Tcl scripts in layout/, is DRC and LVS clean, and every row of the macro is simulated with those four blocks extracted, at the five corners of the lock (tt, ss_cold, ff_hot, ss_cross, ff_cross) and over 30 mismatch samples at tt. The coarse reset, timer, output block and top assembly are not drawn yet. With the core extracted every locked row is met but model_agreement, which stands on signoff/pending because no bench yet compares the model in model/ with the transistors.
+The circuit is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_xhigh_po and cap_mim_m3_1. The matching-critical core (current reference, threshold reference, comparator and supply sense) is drawn in Magic from Tcl scripts in layout/, is DRC and LVS clean, and every row of the macro is simulated with those four blocks extracted, at the five corners of the lock (tt, ss_cold, ff_hot, ss_cross, ff_cross) and over 30 mismatch samples at tt. The coarse reset, timer, output block and top assembly are not drawn yet. With the core extracted every locked row is met, and signoff run ends SIGNOFF PASS on every configuration.
 
 ## Block diagram
 
@@ -60,11 +60,11 @@ VBP also biases the comparator and the output stage, and PD reaches every block 
 | function | at most 0 |  | core extracted | 0 | 0 | 0 | 0 | 0 |
 | release_fast_ramp | at most 1 | us | core extracted | 0 | 0 | 0 | 0 | 0 |
 | tap_ratio | at least 0.32 at most 0.35 |  | core extracted | 0.33332 | 0.3324 | 0.33331 | 0.33049 | 0.33332 |
-| model_agreement | at most 15 | mV | model against core extracted | 1.34 | 1.99 | 3.00 | 0.98 | 0.14 |
+| model_agreement | at most 15 | mV | model against core extracted | 1.34 | 1.97 | 3 | 0.97 | 0.14 |
 
-The table is printed by `tclsh scripts/results.tcl "core extracted=CI_CSV"` from the values.csv that `signoff run signoff/tispor.toml` left in `.ci/run` on a clean clone of the design revision that this text describes (commit "Faster run detector, VBN riser away from VBP and VDD, XC3 21.85 um"), with the current reference, threshold reference, comparator and sense extracted (capacitance only) and the coarse reset, timer and output block from their schematic. That run had no model bench yet, so the model_agreement line comes from `signoff sim signoff/tispor.toml model --corner CORNER` at each corner of the same design. A count in parentheses is the number of values behind a range (ramp times, wake-ups or mismatch samples). release_fast_ramp and tap_ratio are project rows of signoff/tispor.toml. The schematic of this revision has not been simulated, so the table has no schematic lines.
+The table is printed by `tclsh scripts/results.tcl "core extracted=CI_CSV"` from the values.csv that `signoff run signoff/tispor.toml` left in `.ci/run` on a clean clone of main at commit 484e502, with the current reference, threshold reference, comparator and sense extracted (capacitance only) and the coarse reset, timer and output block from their schematic. model_agreement compares the model, fitted at each corner from block simulations on that netlist, with the macro's slow fall. A count in parentheses is the number of values behind a range (ramp times, wake-ups or mismatch samples). release_fast_ramp and tap_ratio are project rows of signoff/tispor.toml. The schematic of this revision has not been simulated, so the table has no schematic lines.
 
-Every locked row is met at the five corners and over the 30 tt samples with the core extracted. The active current at tt, 118.7 nA, is within 1.3 nA of the stretch row's 120 nA, because the run detector's chain now carries about half a unit current instead of a quarter. The changes that brought ready_no_bod, function and release_fast_ramp into their limits (a faster run detector, the VBN riser kept away from VBP and VDD, XC3 at 21.85 um) and the trials before them are in doc/failures.rst.
+Every locked row is met at the five corners and over the 30 tt samples with the core extracted, and that CI run ended SIGNOFF PASS on every configuration, with the four planted faults of the drawn blocks and the two of the macro (BOD without READY, and the sense tap moved, which the model's row catches) all caught. The items of signoff/pending that remain are the project's own. The active current at tt, 118.7 nA, is within 1.3 nA of the stretch row's 120 nA, because the run detector's chain now carries about half a unit current instead of a quarter. The changes that brought ready_no_bod, function and release_fast_ramp into their limits (a faster run detector, the VBN riser kept away from VBP and VDD, XC3 at 21.85 um) and the trials before them are in doc/failures.rst.
 
 | further run, core extracted | tt | ss_cold | ff_hot | ss_cross | ff_cross |
 |---|---|---|---|---|---|
@@ -121,7 +121,7 @@ The planted faults are in tests/faults. input_finger_swapped.patch puts the gate
 
 ## Model and hand calculation
 
-model/tispor.sv is a real-number SystemVerilog model of the macro for chip simulations and long records, with the divider ratio, VREF, hysteresis, falling response, coarse level, reference start-up and READY timer as parameters (model/README.md). Its own Icarus bench, model/tb_tispor.sv, checks power-ups on 10 us, 1 ms and 10 ms ramps, PD pulses, brown-outs and recovery and fails on any unknown output above the coarse level. The bench named model in signoff/tispor.toml fits the parameters at each corner from block simulations on the extracted core, runs the model on a slow fall and holds its falling threshold within 15 mV of the macro's (model_agreement, 0.1 to 3 mV at the five corners in `signoff sim` runs of this revision). The planted sense-tap fault moves the model's fitted tap and threshold and fails that row.
+model/tispor.sv is a real-number SystemVerilog model of the macro for chip simulations and long records, with the divider ratio, VREF, hysteresis, falling response, coarse level, reference start-up and READY timer as parameters (model/README.md). Its own Icarus bench, model/tb_tispor.sv, checks power-ups on 10 us, 1 ms and 10 ms ramps, PD pulses, brown-outs and recovery and fails on any unknown output above the coarse level. The bench named model in signoff/tispor.toml fits the parameters at each corner from block simulations on the extracted core, runs the model on a slow fall and holds its falling threshold within 15 mV of the macro's (model_agreement, 0.14 to 3 mV at the five corners in the CI run named under Results). The planted sense-tap fault moves the model's fitted tap and threshold and fails that row.
 
 calc/ holds the hand-calculation sheet: square-law and weak-inversion estimates of every transistor, with body effect and ro = VA/ID, beside the operating point of the running macro at tt, with the deviation, a likely cause and a region check (calc/README.md). At tt 289 of 290 transistors sit in their intended region, and the main bias devices agree within 10 %.
 
@@ -157,27 +157,28 @@ On that revision `make tolerance` reran every bench at tt with reltol=1e-4 and a
 
 ### CPU time
 
-Analysis time that ngspice reports for one run (one thread), printed by `tclsh scripts/cputime.tcl build/signoff/tispor` from the run logs of `.ci/run` on a clean clone of the design commit named under Results, with the core extracted and eight runs sharing eight cores. ramp gives the mean of its two ramp times with the longer in parentheses, thresholds at tt the mean over the nominal run and 30 samples, and wake the mean of the nominal run and the rerun under the planted BOD fault, with the longer in parentheses.
+Analysis time that ngspice reports for one run (one thread), printed by `tclsh scripts/cputime.tcl build/signoff/tispor` from the run logs of `.ci/run` on a clean clone of the commit named under Results, with the core extracted and eight runs sharing eight cores. ramp gives the mean of its two ramp times with the longer in parentheses, thresholds at tt the mean over the nominal run and 30 samples, and wake the mean of the nominal run and the rerun under the planted BOD fault, with the longer in parentheses.
 
 | bench | tt | ss_cold | ff_hot | ss_cross | ff_cross |
 |---|---|---|---|---|---|
-| supply | 37.2 | 56.5 | 50.2 | 54.7 | 40.7 |
-| thresholds | 33.3 (31 runs, longest 53.8) | 30.4 | 21.8 | 30.9 | 26.2 |
-| ramp | 70.6 (70.6) | 67.4 (68.1) | 74.1 (77.5) | 71.0 (71.7) | 70.9 (71.2) |
-| wake | 258.2 (292.1) | 248.1 (274.8) | 260.6 (296.6) | 247.1 (272.9) | 257.5 (282.5) |
-| function | 366.3 | 374.8 | 608.1 | 350.5 | 501.5 |
+| supply | 39.7 | 39.6 | 39.6 | 44.2 | 43.6 |
+| thresholds | 31.0 (31 runs, longest 49.4) | 33.5 | 21.7 | 32.1 | 28.3 |
+| ramp | 73.3 (75.2) | 72.9 (74.5) | 71.9 (72.8) | 75.4 (76.3) | 74.0 (76.8) |
+| wake | 243.3 (259.6) | 227.4 (245.1) | 248.3 (261.9) | 238.9 (257.7) | 224.0 (225.2) |
+| function | 394.0 | 390.7 | 652.5 | 393.3 | 541.5 |
+| model, macro slow fall | 50.8 | 42.0 | 25.0 | 29.1 | 31.4 |
 
-The model bench is not in that run. Run alone with `signoff sim`, it took 130 to 140 s of one core a corner, about 20 s of it in Icarus and the block decks and the rest in the macro's slow fall, which it shares with the thresholds bench. Before the bias layout kept VBN away from VBP, the 1 ms ramp at ff took up to 877 s, and it now takes 71 to 78 s. function and wake still take more than 2 minutes of one core, which is on signoff/pending. `.ci/run` on a clean clone of the design commit took 24 min 13 s on eight cores, 303 s of it for the planted BOD fault.
+The model bench's block decks print no analysis time, and the whole command took 135 to 177 s of wall time a corner in that run. Before the bias layout kept VBN away from VBP, the 1 ms ramp at ff took up to 877 s, and it now takes under 77 s. function and wake still take more than 2 minutes of one core, which is on signoff/pending. `.ci/run` on a clean clone of main at commit 484e502 took 27 min 46 s on eight cores, 478 s of it for the two planted faults of the macro.
 
 ## Long records
 
-The records are made outside CI by `make records PDK_ROOT=/opt/pdk`, which writes build/records/. `make records-fit` runs `signoff sim signoff/tispor.toml model --corner X` at each corner in turn, so the model's parameters are fitted from the extracted core (the coarse reset, timer and output block from their schematic). `make records-model` then drives the model through model/tb_records.sv: a 10 ms ramp from 0 V to the corner's VDD, a 2 ms hold, and a droop to 1.15 V and back over 50 ms each way. `make records-macro` runs the same stimulus at tt on the schematic of the whole macro (`ngspice -b records/ramp_droop.sp`, 119 s of analysis). `make records-reference` powers up the current reference and threshold reference on the schematic at tt with a transient (records/reference.sp) and reads them at 2 ms. The falling threshold it prints is VREF divided by the model bench's tap ratio at tt, 0.333199.
+The records are made outside CI by `make records PDK_ROOT=/opt/pdk`, which writes build/records/. `make records-fit` runs `signoff sim signoff/tispor.toml model --corner X` at each corner in turn, so the model's parameters are fitted from the extracted core (the coarse reset, timer and output block from their schematic). `make records-model` then drives the model through model/tb_records.sv: a 10 ms ramp from 0 V to the corner's VDD, a 2 ms hold, and a droop to 1.15 V and back over 50 ms each way. `make records-macro` runs the same stimulus at tt on the schematic of the whole macro (`ngspice -b records/ramp_droop.sp`, 126 s of analysis). `make records-reference` powers up the current reference and threshold reference on the schematic at tt with a transient (records/reference.sp) and reads them at 2 ms. The falling threshold it prints is VREF divided by the model bench's tap ratio at tt, 0.333199.
 
-The tables come from one `make records` run of 13 min 24 s on one core, made before the model bench's coarse level was read from the last CLRB rise above 0.4 V, so that run fitted COARSE_V near 0 V at ff_hot and ff_cross, where it now fits 0.82 V at ff_hot (`signoff sim ... model --corner ff_hot`). The stimulus never goes below 1.15 V, so the events are unaffected. On the 10 ms ramp at tt the schematic releases nRST 12.8 mV below the model's rising threshold, and the cause has not been looked into.
+The tables come from one `make records` run of 14 min on one core at commit 484e502. On the 10 ms ramp at tt the schematic releases nRST 12.8 mV below the model's rising threshold, and the cause has not been looked into.
 
 | event, model (VDD in V, time in ms) | tt | ss_cold | ff_hot | ss_cross | ff_cross |
 |---|---|---|---|---|---|
-| READY and BOD rise, ramp | 0.9517, 5.287 | 1.0330, 6.041 | 0.7760, 3.920 | 1.0281, 6.012 | 0.7551, 4.416 |
+| READY and BOD rise, ramp | 0.9517, 5.287 | 1.0330, 6.041 | 0.8243, 4.163 | 1.0281, 6.012 | 0.8266, 4.834 |
 | nRST rises, BOD falls, ramp | 1.4742, 8.190 | 1.5604, 9.125 | 1.3854, 6.997 | 1.6084, 9.406 | 1.3263, 7.756 |
 | nRST falls, BOD rises, droop | 1.4046, 42.413 | 1.4917, 31.492 | 1.3077, 52.497 | 1.5383, 27.330 | 1.2576, 52.393 |
 | nRST rises, BOD falls, return | 1.4742, 86.936 | 1.5603, 98.635 | 1.3853, 76.173 | 1.6083, 102.918 | 1.3262, 77.736 |

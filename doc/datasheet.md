@@ -45,7 +45,7 @@ The powerup bench at tt from a signoff sim run for this datasheet, with the curr
 
 ## Electrical characteristics
 
-Unless noted, every figure is from the CI signoff run (`signoff run signoff/tispor.toml` on a clean clone) with the core extracted. In that netlist the current reference, threshold reference, comparator and supply sense are extracted from their layout (capacitance only), and the coarse reset, timer, output block and the wires between blocks come from their schematic. The CI run was made on the revision before the SystemVerilog model's bench and the hand-calculation sheet were added. The schematics, benches and layout scripts have not changed since, so its figures hold for this revision. The netlist column of the run's values.csv reads "schematic" for every row, because part of the macro is simulated from its schematic. The drawn blocks were extracted in every run. Min and max are taken over the five corners, and typ is tt. The limits are those of the signoff configuration. A row judged at tt only is marked "tt" in the limit column, and its other corners are the bench's printed figures from the same run.
+Unless noted, every figure is from the CI signoff run (`signoff run signoff/tispor.toml` on a clean clone) with the core extracted. In that netlist the current reference, threshold reference, comparator and supply sense are extracted from their layout (capacitance only), and the coarse reset, timer, output block and the wires between blocks come from their schematic. The figures were read from the CI run of the commit that added the faster run detector (34441ba), and the CI run of main at commit 484e502, which added the model bench and ended SIGNOFF PASS, printed the same figures for every row. The netlist column of the run's values.csv reads "schematic" for every row, because part of the macro is simulated from its schematic. The drawn blocks were extracted in every run. Min and max are taken over the five corners, and typ is tt. The limits are those of the signoff configuration. A row judged at tt only is marked "tt" in the limit column, and its other corners are the bench's printed figures from the same run.
 
 | corner | process | VDD (V) | temperature (C) | res and cap |
 |---|---|---|---|---|
@@ -166,7 +166,7 @@ The layout pictures are drawn by `make plots` from the GDS of `make layout`. Lay
 
 ## Open items
 
-The CI signoff run of the design commit ended with SIGNOFF OPEN, every locked row met but model_agreement, for which that commit had no bench. The model bench added since holds the model within 0.1 to 3 mV of the macro's falling threshold at the five corners in `signoff sim` runs (model/README.md). Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. The following items of the pending list are not met or not built.
+The CI run of main at commit 484e502 ended SIGNOFF PASS on every configuration, with every locked row met and the model within 0.14 to 3 mV of the macro's falling threshold at the five corners (model/README.md). Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. The following items of the pending list are the project's own and are not met or not built.
 
 | item | state |
 |---|---|

@@ -73,7 +73,7 @@ scripts/model_bench.tcl is the command of the bench named model in signoff/tispo
 | ss_cross | 0.3333 | 0.5127 | 70.0 | 15.6 | 40.4 | 1.5383 | 1.5393 | 0.97 |
 | ff_cross | 0.3329 | 0.4187 | 68.6 | 13.1 | 44.1 | 1.2576 | 1.2577 | 0.14 |
 
-The figures come from `signoff sim signoff/tispor.toml model --corner CORNER` on this revision, one corner a run. The model's threshold sits 0.1 to 3 mV under the macro's because the comparator is fitted on a slow input ramp with VDD held, while the macro's supply falls at 1 mV/ms.
+The figures come from `signoff sim signoff/tispor.toml model --corner CORNER`, one corner a run, and the CI run of main at commit 484e502 printed the same distances (1.34, 1.97, 3.00, 0.97 and 0.14 mV). The model's threshold sits 0.1 to 3 mV under the macro's because the comparator is fitted on a slow input ramp with VDD held, while the macro's supply falls at 1 mV/ms.
 
 The planted sense-tap fault (tests/faults/sense_tap_moved.patch) moves the fitted tap to 0.655 and the model's falling threshold to the coarse level, 0.944 V at tt, while the macro's nRST falls at 1.057 V, so model_agreement fails by 113 mV. signoff/tispor.toml lists it as a fault of that row.
 
