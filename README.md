@@ -174,7 +174,7 @@ The model bench's block decks print no analysis time, and the whole command took
 
 The records are made outside CI by `make records PDK_ROOT=/opt/pdk`, which writes build/records/. `make records-fit` runs `signoff sim signoff/tispor.toml model --corner X` at each corner in turn, so the model's parameters are fitted from the extracted core (the coarse reset, timer and output block from their schematic). `make records-model` then drives the model through model/tb_records.sv: a 10 ms ramp from 0 V to the corner's VDD, a 2 ms hold, and a droop to 1.15 V and back over 50 ms each way. `make records-macro` runs the same stimulus at tt on the schematic of the whole macro (`ngspice -b records/ramp_droop.sp`, 126 s of analysis). `make records-reference` powers up the current reference and threshold reference on the schematic at tt with a transient (records/reference.sp) and reads them at 2 ms. The falling threshold it prints is VREF divided by the model bench's tap ratio at tt, 0.333199.
 
-The tables come from one `make records` run of 14 min on one core at commit 484e502. On the 10 ms ramp at tt the schematic releases nRST 12.8 mV below the model's rising threshold, and the cause has not been looked into.
+The tables come from one `make records` run of 14 min on one core at commit dcd45ee. On the 10 ms ramp at tt the schematic releases nRST 12.8 mV below the model's rising threshold, and the cause has not been looked into.
 
 | event, model (VDD in V, time in ms) | tt | ss_cold | ff_hot | ss_cross | ff_cross |
 |---|---|---|---|---|---|
