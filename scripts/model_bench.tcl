@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
-# Fits the real-number model to block simulations at one corner, runs it in Icarus and compares
-# its falling threshold with the whole macro's on a slow fall. Run by signoff as the command of
-# bench model, from the project's root, with the SIGNOFF_* variables of one corner set.
+# run by signoff as the command of bench model, from the project's root
 
 proc fail {message} {
     puts stderr "model bench: $message"
