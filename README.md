@@ -1,6 +1,6 @@
 # tispor
 
-tispor is a power-on reset and brown-out monitor hard macro in SKY130 for a 1.8 V always-on rail. It holds nRST low while VDD is too low for the always-on logic, raises BOD when the rail browns out while the monitor is settled, and raises READY once it has settled after power-up or wake-up. A self-biased beta-multiplier reference in weak inversion sets every current, so the macro draws about 115 nA while it watches the rail. The threshold is a third of VDD, taken from a stack of three diode-connected PMOS, compared with the gate-source voltage of a diode-connected nfet_01v8_lvt fed by the PTAT reference current. A fall-rate boost from a MIM capacitor on VDD speeds the comparator while the supply falls fast.
+tispor is a power-on reset and brown-out monitor hard macro in SKY130 for a 1.8 V always-on rail. It holds nRST low while VDD is too low for the always-on logic, raises BOD when the rail browns out while the monitor is settled, and raises READY once it has settled after power-up or wake-up. A self-biased beta-multiplier reference in weak inversion sets every current, so the macro draws about 120 nA while it watches the rail. The threshold is a third of VDD, taken from a stack of three diode-connected PMOS, compared with the gate-source voltage of a diode-connected nfet_01v8_lvt fed by the PTAT reference current. A fall-rate boost from a MIM capacitor on VDD speeds the comparator while the supply falls fast.
 
 The circuit is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_xhigh_po and cap_mim_m3_1. The matching-critical core (current reference, threshold reference, comparator and supply sense) is drawn in Magic from Tcl scripts in layout/, is DRC and LVS clean, and every row of the macro is simulated with those four blocks extracted, at the five corners of the lock (tt, ss_cold, ff_hot, ss_cross, ff_cross) and over 30 mismatch samples at tt. The coarse reset, timer, output block and top assembly are not drawn yet. With the core extracted every locked row is met, and signoff run ends SIGNOFF PASS on every configuration.
 
@@ -168,7 +168,7 @@ Analysis time that ngspice reports for one run (one thread), printed by `tclsh s
 | function | 394.0 | 390.7 | 652.5 | 393.3 | 541.5 |
 | model, macro slow fall | 50.8 | 42.0 | 25.0 | 29.1 | 31.4 |
 
-The model bench's block decks print no analysis time, and the whole command took 135 to 177 s of wall time a corner in that run. Before the bias layout kept VBN away from VBP, the 1 ms ramp at ff took up to 877 s, and it now takes under 77 s. function and wake still take more than 2 minutes of one core, which is on signoff/pending. `.ci/run` on a clean clone of main at commit 484e502 took 27 min 46 s on eight cores, 478 s of it for the two planted faults of the macro.
+The model bench's block decks print no analysis time, and the whole command took 135 to 177 s of wall time a corner in that run. Before the bias layout kept VBN away from VBP, the 1 ms ramp at ff took up to 877 s, and it now takes under 77 s. function and wake still take more than 2 minutes of one core, which is on signoff/pending. `.ci/run` on a clean clone of main at commit 484e502 took 27 min 46 s on eight cores, 478 s of it for the two planted faults of the macro, and at commit 81d2a01, which changed only documents and the model bench's opening comment, 25 min 30 s with the same figures and SIGNOFF PASS on every configuration.
 
 ## Long records
 
