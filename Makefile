@@ -90,7 +90,7 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl layout/common.tcl
 	@rm -rf build/layout/$* && mkdir -p build/layout/$* build/gds
-	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl > magic.log 2>&1 < /dev/null
+	cd build/layout/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl > magic.log 2>&1 < /dev/null
 	@grep '^magic drc' build/layout/$*/magic.log
 	@test -s build/layout/$*/$*.gds || { echo "no GDS from layout/$*.tcl, see build/layout/$*/magic.log" >&2; exit 1; }
 	cp build/layout/$*/$*.gds $@

@@ -122,8 +122,8 @@ Xkick_nor_nb kick running VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218
 Xsense_ref_1 sense_gate VBN sense_ref_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, two in series carry about half
 Xsense_ref_2 sense_ref_1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, two in series carry about half
 Xsense_diode sense_gate sense_gate VDD VDD sky130_fd_pr__pfet_01v8 w=7.8 l=5 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ w 7.8 trims the mirror gain, rising trip 1.02 of the running current at tt
-Xsense_mirror sense_top sense_gate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about two thirds of the diode, about half of the running current
-Xsense_hyst sense_hyst sense_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a fifth of the mirror, sets the falling trip
+Xsense_mirror sense_top sense_gate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about two thirds of the diode, so about a third of the running current while the loop runs
+Xsense_hyst sense_hyst sense_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about a fifth of the mirror's current (0.84 against 3.7 na at tt), sets the falling trip at 0.49
 Xsense_switch sense_top sense_inv sense_hyst VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xsense_cascode sense VSS sense_top VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate at vss, so the detector works down to about 1 v
 Xsense_pair sense VBN sense_source VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos unit, matched to the ratio pair

@@ -2,7 +2,7 @@
 
 * charging source and capacitor
 XMS ramp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ reference unit, 10 na tracks the settling
-XCT ramp VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ about 1.57 pf, ready about 58 us after a wake-up at tt and 90 us at ss_cold, later than the extracted comparator settles except at ss_cross
+XCT ramp VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ about 1.57 pf, ready 51 us after a wake-up at tt and 80 us at ss_cold with the core extracted, after VREF and the comparator have settled at every corner
 
 * reset request from pd, clrb low or run low
 XIC1 clear_n CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
