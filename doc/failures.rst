@@ -443,3 +443,63 @@ at ff_hot on the present revision shows no flip.
 
 **Fix.** None. The options were not changed for these two runs, and the item is on
 signoff/pending (latch_flip_cause).
+
+Late assertion on a 10 us fall at ff_cross
+------------------------------------------
+
+**Failure.** Over 12 mismatch samples at ff_cross, with the core extracted, nRST crossed half of
+VDD on a 10 us fall read on a 10 ns grid (fall bench) at 1.1795 to 1.2338 V, below 1.215 V in ten
+of them, and at 1.2139 V on the nominal die at ff_hot. The static falling threshold of the same
+samples is 1.2368 to 1.2867 V, so the fall cost 45 to 64 mV, 0.26 to 0.37 us at 0.171 V/us.
+
+**Cause.** The waveforms of the nominal die and of sample 20011 at ff_cross split the response as
+follows, referred to VDD:
+
+======================================================  ===========
+part                                                    mV at VDD
+======================================================  ===========
+VREF sags 8.7 to 9.4 mV during the fall                 26 to 28
+capacitive tap 0.326 of VDD against the stack's 0.3333  11 to 14
+comparator, input crossing to CMP at the gain threshold 14 to 15
+gain stage, schmitt trigger, latch and driver           under 1
+======================================================  ===========
+
+VREF sags for two reasons. VBP lags VDD, so the mirror into the lvt diode loses current (forcing
+VBP to follow VDD exactly gave back only 10.6 mV at VDD). The rest is the input pair's gate
+capacitance to its tail and n-well: INN carries XM2 and the gates of the two quarter-width copies
+XSD and XBSD, 1.5 times the gate area on INP, so VREF follows the falling tail more than VSENSE
+does. VBN also falls 22 mV during the fall, which is an effect and not a cause (2 pF on VBN changed
+nothing).
+
+**Fix.** The fall-rate feed-forward into the diode side of the load mirror grew from one quarter
+of a boost mirror unit to three (XBL1 to XBL3 in the comparator). It offsets the sag of VREF and
+the tap's lag on a 10 us fall and moves the static falling threshold by about 3 mV at the
+crossings, because the feed-forward carries a quarter of the boost's rest current each. Other
+levers tried on the nominal die at ff_cross, each alone: 1.5 pF more on VREF gave 9 mV, 3 pF 12 mV,
+2 pF from VBP to VDD 4.4 mV, 40 fF from VSENSE to VDD 19 mV (but a larger capacitive tap brings the
+1 ms rise's release within 13 mV of the rising threshold), one extra quarter 16 mV, two 48 mV, and
+three asserted ahead of the static threshold. With the fix, the same 12 samples of seed 2 assert
+at 1.2297 to 1.2792 V at ff_cross, and 12 samples of seed 2 at ff_hot at 1.2422 to 1.2959 V
+(signoff sim, fall bench, core extracted, coarse reset, timer and output block schematic). The
+largest part of the spread left is the sense stack's mismatch (10 mV sigma at VDD), ahead of the
+comparator's offset (7.8 mV) and VREF (4.6 mV).
+
+Two releases on one slow rise
+-----------------------------
+
+**Failure.** On the thresholds bench's slow pass, nRST was released, asserted again and released
+again at ff_cross, ss_cold (low again for 9.6 us) and ss_cross, and at tt it fell, rose and fell
+within 0.3 us at the falling trip. The bench's last-crossing measure hid it.
+
+**Cause.** At the trip the schmitt trigger's input sits near its threshold. When HYST and hyst_b
+switch, the channel and overlap charge of the switches (XSB, XBS, XBLS and XBLD) pushes CMP, a node
+of a few tens of femtofarads, about 23 mV back towards the old decision at tt (kick bench, INP
+held 0.1 mV past the trip), while the hysteresis current acts through the load mirror's large gate
+node only after 0.2 to 0.5 us. The schmitt trigger's hysteresis is 25 mV at its own input
+(pull-ups of 14 and 28 nA) but only 5.3 mV referred to CMP, so the decision reverted. A dummy
+switch on the tail, the first guess, took only 1 mV of the push.
+
+**Fix.** A minimum nfet in the comparator (XKC) couples hyst_b to OUT, so hyst_b's edge pushes CMP
+towards the new decision. Once both edges are over, CMP now moves 2.2 mV towards bad after a
+falling trip and 5.4 mV towards good after a rising trip at tt. A spike of 5.0 mV towards the old
+decision remains for under 10 ns on the falling trip, while HYST has switched and hyst_b has not.

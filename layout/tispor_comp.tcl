@@ -244,9 +244,9 @@ set mirror [comp::fet XBM $pfet [expr {[comp::right $feed] - 0.17}] $y2 1 0.5 6 
 comp::hookup $mirror {VDD boost_tail VDD boost_tail VDD BOOST VDD boost_tail VDD boost_tail VDD boost_tail} c2 {} c1
 comp::strap BOOST $mirror 5
 comp::join BOOST $mirror 0 5
-set lead [comp::fet XBL $pfet [expr {[comp::right $mirror] - 0.17}] $y2 1 1 1 top 0]
-comp::hookup $lead {VDD boost_lead} c2 {} c1
-comp::join BOOST $mirror 5 [lindex [dict get $lead gates] 0]
+set lead [comp::fet XBL $pfet [expr {[comp::right $mirror] - 0.17}] $y2 1 1 3 top 0]
+comp::hookup $lead {VDD boost_lead VDD boost_lead VDD boost_lead} c2 {} c1
+comp::join BOOST $mirror 5 [lindex [dict get $lead gates] end]
 
 # switches and the hysteresis select inverter's pfet
 set x [expr {[comp::right $lead] - 0.17}]
@@ -306,6 +306,8 @@ set xin [comp::fet XIN $nfet $x $y2 0.42 0.15 1 top 0]
 comp::hookup $xin {VSS hyst_b} c2 {HYST} c1
 set xmc [comp::fet XMC $nfet [expr {[comp::right $xin] - 0.17}] $y2 0.42 0.15 1 top 0]
 comp::hookup $xmc {VSS OUT} c2 {PD} c1
+set xkc [comp::fet XKC $nfet [expr {[comp::right $xmc] - 0.17}] $y2 0.42 0.15 1 top 0]
+comp::hookup $xkc {OUT OUT} c2 {hyst_b} c1
 comp::ringtaps VSS $xin c2 left
 
 # third row, gate contacts below: XBD XBN XBR1 XBR2, then the load mirror

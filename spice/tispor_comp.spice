@@ -43,12 +43,14 @@ XBSW boost_tail hyst_b boost_dump VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29
 XBSD VSS INN boost_dump boost_dump sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter-width copy of the input device in its own n-well, holds boost_dump near the tail
 
 * fall feed-forward
-* A quarter unit of the boost goes to the side that holds reset while the decision is good.
-* It offsets the lag of vref and of the pair on a fast fall, and at rest it carries only a
-* quarter of the unit's rest current. It is steered to VSS while bad instead of left open,
-* because an open drain charges to VDD and would dump that charge into the diode node as the
-* decision turns good.
-XBL boost_lead BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=1 against the unit's 0.5 gives about a quarter
+* Three quarters of a unit of the boost go to the side that holds reset while the decision is
+* good. They offset the sag of vref, the lag of the capacitive tap and the pair's delay on a
+* fast fall, and at rest they shift the falling threshold by about 3 mV. It is steered to VSS
+* while bad instead of left open, because an open drain charges to VDD and would dump that
+* charge into the diode node as the decision turns good.
+XBL1 boost_lead BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=1 against the unit's 0.5 gives about a quarter
+XBL2 boost_lead BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second quarter
+XBL3 boost_lead BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ third quarter, a fourth asserts early at ff_cross
 XBLS boost_lead HYST diode VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, open while bad
 XBLD boost_lead hyst_b VSS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, sinks the feed-forward current while bad
 
@@ -63,6 +65,12 @@ XML2 OUT diode VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 * hysteresis select
 XIP hyst_b HYST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, leakage only
 XIN hyst_b HYST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, leakage only
+
+* hysteresis switch kick
+* Switching HYST and hyst_b pushes OUT about 20 mV back towards the old decision, four times the
+* schmitt trigger's hysteresis referred to OUT, and a slow ramp then released nRST twice. This
+* gate on hyst_b pushes OUT the other way, towards the new decision.
+XKC OUT hyst_b OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, about 1 ff of gate
 
 * power-down clamp to bad
 XMC OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, keeps out small
