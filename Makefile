@@ -148,3 +148,10 @@ records-macro:
 records-reference:
 	@mkdir -p build/records/reference
 	@tclsh scripts/records.tcl reference > build/records/reference.txt; status=$$?; cat build/records/reference.txt; exit $$status
+
+# 10 fC in 1 ns into every latch node with the enables closed, at every corner, under
+# ngspice's defaults and the project's options, with 2 us and 10 us maximum steps
+.PHONY: latch-charge
+latch-charge:
+	tclsh tests/scripts/latch_charge.test
+	tclsh scripts/latch_charge.tcl

@@ -443,3 +443,34 @@ at ff_hot on the present revision shows no flip.
 
 **Fix.** None. The options were not changed for these two runs, and the item is on
 signoff/pending (latch_flip_cause).
+
+Brown-out latch loaded by a rejected step
+-----------------------------------------
+
+**Failure.** On a 10 ms rise at ff_hot with the project's options and a 2 us maximum step, the
+brown-out latch changed state with its enable, arm, clear and input steady. In a whole-macro run
+with the core extracted, bod_store and bod_fb fell from VDD to under 1 mV and bod_q rose to 0.93 V
+within one accepted step of 66 ns at 0.938 V, so BOD rose 1.4 us before READY. The deck
+tests/cases/latch_flip.sp (coarse reset, timer and output schematics, with the other block
+outputs copied from that run) repeats it on the output block of commit 5e6d009: a 2 us step ends
+at 4737.31 us, the next accepted step is 66.27 ns long, and in it store goes from 0.938 V to
+0.7 mV, q from 10 nV to 0.931 V and fb from 0.938 V to 0.5 mV, with the enable at 7 nV, arm at
+13 nV, bod_in at 78 nV and TDONE at 26 uV on both sides. BOD leads READY by 1.86 us. The accepted
+points cannot tell which node moved first.
+
+**Cause.** The step cut from 2 us to 66 ns means that at least one longer attempt was rejected.
+That attempt reached past the rise of TDONE at 4739.1 us, so in its solution the enables were open
+and the latch had taken 'bad' from its input, which is the state it was found in. ngspice starts
+the shorter retry from the rejected attempt's solution. At 66 ns a latch node of about 0.5 fF
+enters the step as C/h, about 8 nS, against microsiemens in the on devices, so the closed latch
+is bistable within the step and the retry converges on the loaded state. The 10 fC charge deck
+showed a second, physical weakness in the same latch: on 0.5 fF nodes 10 fC in 1 ns flips the
+reset and brown-out latches at tt at 0.8, 0.93 and 1.2 V.
+
+**Fix.** Each store, output and feedback node carries a 5 um square MIM capacitor (53 fF, 45 fF
+at cap low), to VDD on the store and feedback nodes and to VSS on the output, so 10 fC moves a node
+by at most 0.22 V. ``make latch-charge`` then holds all 960 cases. This does not remove the
+mechanism above. At 66 ns the capacitor adds about 0.8 uS, still below the devices, and the
+reproduction deck held or flipped on this revision depending only on its saved vectors. A held
+state that no retried step can carry across needs a node whose current is bounded to a few
+nanoamps, which a bias-free latch cannot give at ff_hot.

@@ -65,6 +65,9 @@ Xrst_q_n1 rst_q rst_store VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 Xrst_q_n2 rst_q clear VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, unstarved clear
 Xrst_fb_n rst_fb rst_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xrst_fb_p rst_fb rst_q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced with n
+Xrst_store_cap rst_store VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, 45 fF at cap low, so 10 fC moves the node by at most 0.22 V
+Xrst_q_cap rst_q VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, to VSS because clear holds rst_q low through power-up
+Xrst_fb_cap rst_fb VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF
 
 * brown-out latch
 * Same structure with its own enable pair. PD and clear each pull both stack
@@ -90,6 +93,9 @@ Xbod_q_n2 bod_q clear VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 Xbod_q_n3 bod_q PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, unstarved clear
 Xbod_fb_n bod_fb bod_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xbod_fb_p bod_fb bod_q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced with n
+Xbod_store_cap bod_store VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, 45 fF at cap low, so 10 fC moves the node by at most 0.22 V
+Xbod_q_cap bod_q VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, to VSS because clear holds bod_q low through power-up
+Xbod_fb_cap bod_fb VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF
 
 * power-down park
 * The park waits for the reset latch to close, so a power-down never reaches
