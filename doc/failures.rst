@@ -459,18 +459,23 @@ at 4737.31 us, the next accepted step is 66.27 ns long, and in it store goes fro
 points cannot tell which node moved first.
 
 **Cause.** The step cut from 2 us to 66 ns means that at least one longer attempt was rejected.
-That attempt reached past the rise of TDONE at 4739.1 us, so in its solution the enables were open
-and the latch had taken 'bad' from its input, which is the state it was found in. ngspice starts
-the shorter retry from the rejected attempt's solution. At 66 ns a latch node of about 0.5 fF
-enters the step as C/h, about 8 nS, against microsiemens in the on devices, so the closed latch
-is bistable within the step and the retry converges on the loaded state. The 10 fC charge deck
-showed a second, physical weakness in the same latch: on 0.5 fF nodes 10 fC in 1 ns flips the
-reset and brown-out latches at tt at 0.8, 0.93 and 1.2 V.
+A 2 us attempt from 4737.31 us reaches
+past the point where TDONE crosses half the supply (4739.22 us), so in its solution the enables
+were open and the latch had taken 'bad' from its input, which is the state it was found in. After
+a rejection ngspice resets only the time and the step (its transient loop, built without the
+predictor), so the Newton iteration of the retry starts from the rejected solution. At 66 ns a
+latch node of about 0.5 fF enters the step as C/h, about 8 nS, against microsiemens in the on
+devices, so the closed latch is bistable within the step and the retry converges on the loaded
+state. The review's flip at 0.927 V, 58 us before READY, falls on the rise of RUN (4683.4 us in
+the whole-macro run) and was not reproduced here. The charge decks of ``make latch-charge`` showed
+a second, physical weakness: on nodes of about 0.5 fF, 10 fC in 1 ns flipped both latches at tt
+under the default options at 0.8, 0.93 and 1.2 V.
 
 **Fix.** Each store, output and feedback node carries a 5 um square MIM capacitor (53 fF, 45 fF
 at cap low), to VDD on the store and feedback nodes and to VSS on the output, so 10 fC moves a node
 by at most 0.22 V. ``make latch-charge`` then holds all 960 cases. This does not remove the
-mechanism above. At 66 ns the capacitor adds about 0.8 uS, still below the devices, and the
-reproduction deck held or flipped on this revision depending only on its saved vectors. A held
-state that no retried step can carry across needs a node whose current is bounded to a few
-nanoamps, which a bias-free latch cannot give at ff_hot.
+mechanism above. At 66 ns the capacitor adds about 0.8 uS, still below the devices. On this
+revision the reproduction deck holds, but the same deck with another title and include paths
+flipped in the same 66 ns step (q at 0.86 V after it), so the margin is zero. A held state that
+no retried step can carry across needs a node whose current is bounded to a few nanoamps, which a
+bias-free latch cannot give at ff_hot, so the flip stays open.
