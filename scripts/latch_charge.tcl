@@ -270,7 +270,7 @@ proc latch_charge::run_decks {decks} {
             set folder [file dirname $deck]
             set channel [open "|sh -c {cd [file normalize $folder] && exec ngspice -b [file tail $deck] > [file rootname [file tail $deck]].log 2>&1}" r]
             fconfigure $channel -blocking 0
-            fileevent $channel readable [list latch_charge::finish $channel $deck [clock milliseconds]]
+            fileevent $channel readable [list latch_charge::finish $channel $deck]
             incr running
         }
         vwait latch_charge::running
@@ -278,7 +278,7 @@ proc latch_charge::run_decks {decks} {
     return $finished
 }
 
-proc latch_charge::finish {channel deck started} {
+proc latch_charge::finish {channel deck} {
     variable running
     variable finished
     read $channel
@@ -288,7 +288,7 @@ proc latch_charge::finish {channel deck started} {
     if {[catch {close $channel} message]} {
         set status "ngspice failed: [string trim $message]"
     }
-    lappend finished $deck $status [expr {([clock milliseconds] - $started) / 1000.0}]
+    lappend finished $deck $status
     incr running -1
 }
 
@@ -320,7 +320,7 @@ proc latch_charge::main {} {
     set unread 0
     set total 0
     set cpu 0.0
-    foreach {deck status wall} [run_decks $decks] {
+    foreach {deck status} [run_decks $decks] {
         set folder [file tail [file dirname $deck]]
         set log [file rootname $deck].log
         set cases {}
@@ -334,7 +334,7 @@ proc latch_charge::main {} {
         if {$parsed ne ""} {
             set cases [judge [dict get $parsed samples]]
             set cpu [expr {$cpu + [dict get $parsed seconds]}]
-            puts [format "%s: analysis %.1f s, wall %.1f s" $folder [dict get $parsed seconds] $wall]
+            puts [format "%s: analysis %.1f s" $folder [dict get $parsed seconds]]
         } else {
             incr unread [case_count]
             incr total [case_count]
