@@ -86,7 +86,8 @@ proc latch_charge::header {corner pdk} {
 
 # Every transient powers up from 0 V with clear low, opens the enables with the input at
 # one state, closes them, turns the input against the stored state and then injects once
-# into each node. State one is written with good high, state two with it low.
+# into each node. State one is written with good high, state two with it low. The closed
+# brown-out latch is forced to bod_q low in both, so its pulses always push towards high.
 proc latch_charge::deck {corner label options} {
     variable root
     variable levels
@@ -127,7 +128,11 @@ proc latch_charge::deck {corner label options} {
     foreach {node sign} $nodes {
         set start [expr {$first_pulse + $index * $spacing}]
         append text "Vshape$index shape$index 0 pulse(0 1 ${start}u 0.1n 0.1n [format %g [expr {($width - 0.1e-9) * 1e9}]]n 1)\n"
-        append text "Binject$index 0 xout.$node i=[format %g $amplitude]*($sign)*(2*v(state)-1)*v(shape$index)\n"
+        if {[forced $node]} {
+            append text "Binject$index 0 xout.$node i=[format %g $amplitude]*($sign)*v(shape$index)\n"
+        } else {
+            append text "Binject$index 0 xout.$node i=[format %g $amplitude]*($sign)*(2*v(state)-1)*v(shape$index)\n"
+        }
         incr index
     }
     set stop [expr {$first_pulse + $index * $spacing}]
@@ -155,6 +160,10 @@ proc latch_charge::deck {corner label options} {
     }
     append text "      destroy all\n    end\n  end\nend\nrusage time\n.endc\n.end\n"
     return $text
+}
+
+proc latch_charge::forced {node} {
+    return [string match bod_* $node]
 }
 
 proc latch_charge::case_count {} {
@@ -226,10 +235,10 @@ proc latch_charge::judge {samples} {
     foreach level $levels {
         foreach step $steps {
             foreach state {1 0} {
-                set expected [expr {$state ? {high low} : {low high}}]
+                set expected [expr {$state ? {high low} : {low low}}]
                 set index 0
                 foreach {node sign} $nodes {
-                    set polarity [expr {$state ? $sign : -$sign}]
+                    set polarity [expr {$state || [forced $node] ? $sign : -$sign}]
                     set result ""
                     set detail ""
                     for {set when 0} {$when <= $index + 1} {incr when} {

@@ -82,20 +82,20 @@ Xbod_pass_n bod_store bod_enable bod_in VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 Xbod_pass_p bod_store bod_enable_b bod_in VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xbod_hold_n bod_store bod_enable_b bod_fb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xbod_hold_p bod_store bod_enable bod_fb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* BOD is low whenever READY is, so the closed enable forces bod_q low and cuts
+* its pull-up (PD acts through arm). With one closed state, a retried time
+* step cannot settle the latch on a loaded one.
 Xbod_q_p1 bod_q_stack1 clear VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series three
-Xbod_q_p2 bod_q_stack2 PD bod_q_stack1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series three
+Xbod_q_p2 bod_q_stack2 bod_enable_b bod_q_stack1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series three
 Xbod_q_p3 bod_q bod_store bod_q_stack2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series three
 Xbod_q_keep1 bod_q_stack1 clear VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the stack node during clear
 Xbod_q_keep2 bod_q_stack2 clear VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the stack node during clear
-Xbod_q_keep3 bod_q_stack2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the stack node during power-down
+Xbod_q_keep3 bod_q_stack2 bod_enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the stack node while closed
 Xbod_q_n1 bod_q bod_store VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xbod_q_n2 bod_q clear VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, unstarved clear
-Xbod_q_n3 bod_q PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, unstarved clear
+Xbod_q_n3 bod_q bod_enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, direct to VSS
 Xbod_fb_n bod_fb bod_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xbod_fb_p bod_fb bod_q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced with n
-Xbod_store_cap bod_store VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, 45 fF at cap low, so 10 fC moves the node by at most 0.22 V
-Xbod_q_cap bod_q VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, to VSS because clear holds bod_q low through power-up
-Xbod_fb_cap bod_fb VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF
 
 * power-down park
 * The park waits for the reset latch to close, so a power-down never reaches

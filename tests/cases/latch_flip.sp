@@ -1,10 +1,13 @@
 brown-out latch flip with its enable closed on a 10 ms rise at ff_hot
-* run from the project root: ngspice -b tests/cases/latch_flip.sp
+* run where a signoff run has written its .spiceinit, for example
+*   cd build/signoff/tispor.sim.ramp/spice && ngspice -b ../../../../tests/cases/latch_flip.sp
+* Started from the project root without that file, the flip does not show on the output block
+* of commit 5e6d009 either.
 * The coarse reset, timer and output blocks run at ff_hot on the first 4.744 ms of a 10 ms rise
 * to 1.98 V. VBP, VBN, CMP, RUN and BOOST follow a whole-macro run of the same rise with the
 * extracted core, within 3 mV. The .options line is the project's option set, kept here
 * because this deck reproduces a failure and is no bench.
-* The deck prints the accepted steps around the first rise of bod_q before READY.
+* The deck prints the accepted steps around the first rise of bod_q and whether arm was low.
 
 .param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
 .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_ff.spice

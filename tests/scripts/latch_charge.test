@@ -11,7 +11,7 @@ proc sample_lines {{changes {}}} {
             foreach state {1 0} {
                 for {set index 0} {$index <= 6} {incr index} {
                     set rst [expr {$state ? $level : 1e-9}]
-                    set bod [expr {$state ? 1e-9 : $level}]
+                    set bod 1e-9
                     set key [list $state $level $step $index]
                     if {[dict exists $changes $key]} {
                         lassign [dict get $changes $key] rst bod
@@ -56,7 +56,7 @@ test one-flip {a lost state flips its case and leaves the later ones unread} -bo
 } -match glob -result {{held 92 flipped 1 unread 3} {0.93 10u +rst_fb flipped *}}
 
 test between-rails {a node left between the rails counts as a flip} -body {
-    set lines [sample_lines [dict create {0 1.71 2u 6} {0.9 1.71}]]
+    set lines [sample_lines [dict create {0 1.71 2u 6} {0.9 1e-9}]]
     results [latch_charge::judge [dict get [latch_charge::parse_log [log_text $lines]] samples]]
 } -result {held 95 flipped 1 unread 0}
 
@@ -64,6 +64,32 @@ test write-failed {a state that was never written leaves its six cases unread} -
     set lines [sample_lines [dict create {1 0.8 2u 0} {1e-9 0.8}]]
     results [latch_charge::judge [dict get [latch_charge::parse_log [log_text $lines]] samples]]
 } -result {held 90 flipped 0 unread 6}
+
+test closed-bod-high {bod_q high with the enables closed is a lost state in state two too} -body {
+    set lines [sample_lines [dict create {0 1.2 10u 0} {1e-9 1.2}]]
+    results [latch_charge::judge [dict get [latch_charge::parse_log [log_text $lines]] samples]]
+} -result {held 90 flipped 0 unread 6}
+
+# bod_q rises after its own pulse in state two, so bod_fb after it was not run from the written state
+test bod-flip-state-two {bod_q rising after its pulse in state two is a flip of +bod_q} -body {
+    set lines [sample_lines [dict create {0 0.8 2u 5} {1e-9 0.8} {0 0.8 2u 6} {1e-9 0.8}]]
+    set cases [latch_charge::judge [dict get [latch_charge::parse_log [log_text $lines]] samples]]
+    list [results $cases] [lsearch -inline -index 3 $cases flipped]
+} -match glob -result {{held 94 flipped 1 unread 1} {0.8 2u +bod_q flipped *}}
+
+test deck-signs {pulses on the reset latch follow the state, on the brown-out latch they do not} -setup {
+    set saved [array get env PDK_ROOT]
+    set env(PDK_ROOT) /nokit
+} -body {
+    set text [latch_charge::deck [dict create name tt process tt temp 27 res nom cap nom] default ""]
+    lmap line [lsearch -all -inline -glob [split $text \n] Binject*] {
+        regexp {xout\.(\w+) i=[^*]+\*\((-?1)\)(\*\(2\*v\(state\)-1\))?\*v} $line -> node sign state
+        list $node $sign [expr {$state ne ""}]
+    }
+} -cleanup {
+    unset env(PDK_ROOT)
+    array set env $saved
+} -result {{rst_store 1 1} {rst_q -1 1} {rst_fb 1 1} {bod_store -1 0} {bod_q 1 0} {bod_fb -1 0}}
 
 # missing input
 test missing-sample {a transient that printed nothing leaves its cases unread} -body {
