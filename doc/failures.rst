@@ -452,30 +452,65 @@ brown-out latch changed state with its enable, arm, clear and input steady. In a
 with the core extracted, bod_store and bod_fb fell from VDD to under 1 mV and bod_q rose to 0.93 V
 within one accepted step of 66 ns at 0.938 V, so BOD rose 1.4 us before READY. The deck
 tests/cases/latch_flip.sp (coarse reset, timer and output schematics, with the other block
-outputs copied from that run) repeats it on the output block of commit 5e6d009: a 2 us step ends
-at 4737.31 us, the next accepted step is 66.27 ns long, and in it store goes from 0.938 V to
-0.7 mV, q from 10 nV to 0.931 V and fb from 0.938 V to 0.5 mV, with the enable at 7 nV, arm at
-13 nV, bod_in at 78 nV and TDONE at 26 uV on both sides. BOD leads READY by 1.86 us. The accepted
-points cannot tell which node moved first.
+outputs copied from that run) repeats it on the output block of commit 5e6d009 when it is run with
+the .spiceinit that signoff writes. A 2 us step ends at 4737.31 us, the next accepted step is
+66.27 ns long, and in it store goes from 0.938 V to 0.7 mV, q from 10 nV to 0.931 V and fb from
+0.938 V to 0.5 mV, with the enable at 7 nV, arm at 13 nV, bod_in at 78 nV and TDONE at 26 uV on
+both sides. BOD leads READY by 1.86 us. Run without that .spiceinit, the same deck holds on that
+block, so the reproduction needs it.
 
-**Cause.** The step cut from 2 us to 66 ns means that at least one longer attempt was rejected.
-A 2 us attempt from 4737.31 us reaches
-past the point where TDONE crosses half the supply (4739.22 us), so in its solution the enables
-were open and the latch had taken 'bad' from its input, which is the state it was found in. After
-a rejection ngspice resets only the time and the step (its transient loop, built without the
-predictor), so the Newton iteration of the retry starts from the rejected solution. At 66 ns a
-latch node of about 0.5 fF enters the step as C/h, about 8 nS, against microsiemens in the on
-devices, so the closed latch is bistable within the step and the retry converges on the loaded
-state. The review's flip at 0.927 V, 58 us before READY, falls on the rise of RUN (4683.4 us in
-the whole-macro run) and was not reproduced here. The charge decks of ``make latch-charge`` showed
-a second, physical weakness: on nodes of about 0.5 fF, 10 fC in 1 ns flipped both latches at tt
-under the default options at 0.8, 0.93 and 1.2 V.
+**Cause.** The step cut from 2 us to 66 ns means that at least one longer attempt was rejected. A
+2 us attempt from 4737.31 us reaches past the point where TDONE crosses half the supply
+(4739.22 us), so in its solution the enables were open and the latch had taken 'bad' from its
+input, which is the state it was found in. After a rejection ngspice resets only the time and the
+step (its transient loop, built without the predictor), so the Newton iteration of the retry
+starts from the rejected solution. At 66 ns a latch node of about 0.5 fF enters the step as C/h,
+about 8 nS, against microsiemens in the on devices, so the closed latch is bistable within the
+step and the retry converges on the loaded state. The review's flip at 0.927 V, 58 us before
+READY, falls on the rise of RUN (4683.4 us in the whole-macro run) and was not reproduced here.
+The charge decks of ``make latch-charge`` showed a second, physical weakness: on nodes of about
+0.5 fF, 10 fC in 1 ns flipped both latches at tt under the default options at 0.8, 0.93 and 1.2 V.
+A 5 um square MIM capacitor on every latch node (53 fF) cured the charge cases but not the flip,
+because at 66 ns it adds only about 0.8 uS.
 
-**Fix.** Each store, output and feedback node carries a 5 um square MIM capacitor (53 fF, 45 fF
-at cap low), to VDD on the store and feedback nodes and to VSS on the output, so 10 fC moves a node
-by at most 0.22 V. ``make latch-charge`` then holds all 960 cases. This does not remove the
-mechanism above. At 66 ns the capacitor adds about 0.8 uS, still below the devices. On this
-revision the reproduction deck holds, but the same deck with another title and include paths
-flipped in the same 66 ns step (q at 0.86 V after it), so the margin is zero. A held state that
-no retried step can carry across needs a node whose current is bounded to a few nanoamps, which a
-bias-free latch cannot give at ff_hot, so the flip stays open.
+**Fix.** BOD is low whenever READY is low (power-up until READY, power-down and wake-up), so the
+brown-out latch has nothing to hold while its enable is closed. The closed-enable signal
+bod_enable_b now gates the pull-down Xbod_q_n3, the series pull-up Xbod_q_p2 and its keeper
+Xbod_q_keep3, which PD gated before. While the enable is closed, bod_q is pulled low and its
+pull-up is cut, bod_fb is high and bod_store follows bod_fb through the hold gate, so the closed
+latch has one state, every node of it on a conducting device, and no Newton start can settle on
+another. PD still forces the latch, through arm, two gate delays later than before. The pull-down
+never fights the pull-up, so no static current is added, and the enable path of the latch is
+unchanged. The brown-out latch carries no capacitors now, because a charge on bod_store or bod_fb
+cannot reach bod_q through the cut pull-up, and a charge on bod_q only delays its return to 0 V.
+The reset latch keeps its three capacitors, since nRST must hold through power-down.
+
+The runs below are on the schematics, with the .spiceinit of a signoff run. The twelve forms of
+the reproduction deck are four title lines by three ways of writing the block includes, and
+tests/cases/latch_flip_paths.sp is one of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - 53 fF on every latch node
+     - brown-out latch forced
+   * - tests/cases/latch_flip.sp, 2 us steps
+     - flipped 1.86 us before READY
+     - held, bod_q rises with READY
+   * - the twelve forms, 2 us steps
+     - all flipped, 1.86 us before READY
+     - all held
+   * - maximum step 0.5, 1, 5 and 10 us
+     - held, held, flipped 1.56 us and 2.01 us before READY
+     - all held
+   * - ``make latch-charge``, 960 cases
+     - all held
+     - all held, the brown-out cases pushing bod_q up in both written states
+
+The reset latch still has two closed states, so the same mechanism can load it at the rise of
+READY when its input is 'good'. tests/cases/latch_ready.sp holds the decision at 'good' on the
+same rise. There rst_q rises with arm low 1.89 us before READY at 2 us steps, and 3.03 and
+3.54 us before it at 5 and 10 us. The rejected attempt starts from the last accepted point
+before TDONE crosses, so in simulation nRST can lead READY by up to about one maximum step (2 us
+in every bench that holds a latch). This stays open.
