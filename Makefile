@@ -54,7 +54,7 @@ model-test:
 	done
 
 # every configuration runs, and the target fails if any of them neither passes nor stays open
-test: model-test calc-test layout
+test: model-test calc-test latch-charge layout
 	@mkdir -p build/test; failed=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
