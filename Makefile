@@ -25,11 +25,13 @@ powerup: layout
 	signoff sim $(CONFIG) powerup --corner tt
 	@grep '^event' $(RUN)
 
-# the model bench must pass, and fail on every planted fault in model/faults
+# tests of the model bench's fit script, then the Icarus bench, which must pass and must fail on
+# every planted fault in model/faults
 model-test:
 	@command -v iverilog >/dev/null && command -v vvp >/dev/null && command -v patch >/dev/null \
 	  || { echo "model-test needs iverilog, vvp and patch on the PATH" >&2; exit 1; }
 	@rm -rf build/model && mkdir -p build/model/faults
+	tclsh scripts/tests/model_fit.test
 	$(IVERILOG) $(MODEL_FLAGS) -o build/model/tb_tispor.vvp model/tispor.sv model/tb_tispor.sv
 	@vvp -n build/model/tb_tispor.vvp > build/model/tb_tispor.log 2>&1; status=$$?; \
 	cat build/model/tb_tispor.log; \
