@@ -142,12 +142,13 @@ rusage time
     return [list [figure $text vref_v] [figure $text tap_ratio]]
 }
 lassign [settle settle $level] vref tap
+set trip [expr {$vref / $tap}]
 
 # comparator with its real bias and the output block's gain stage
 # INP falls through VREF at 1 mV/ms and returns. The comparator is fitted at the trip's supply,
 # or at the corner's where the trip lies under the 1.20 V of the specification's window (a tap
 # fault), because the gain stage does not switch at 1 V.
-set supply [expr {$level >= 1.2 ? $level : $vdd}]
+set supply [format %.4f [expr {$trip >= 1.2 ? $trip : $vdd}]]
 set top [expr {$vref + 0.04}]
 set low [expr {$vref - 0.015}]
 set text [simulate comparator "model fit: comparator trip and hysteresis" "
