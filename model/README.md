@@ -28,24 +28,24 @@ In normal operation READY rises START_S + READY_S after VDD passes RUN_MIN_V on 
 
 While PD is high, READY and BOD are low and nRST keeps the level it had when PD rose. A droop below RUN_MIN_V stops the reference, which clears READY and leaves both latches holding. A droop below COARSE_V also pulls nRST and BOD low. In both cases the wake-up repeats when VDD returns. A PD pin that is undriven or unknown is treated as high, so the outputs stay known in a chip simulation that leaves it open. The outputs start low at time zero and are never unknown.
 
-The model leaves out the slower response of the comparator at a small overdrive. On the 1 ms fall at tt the transistors assert nRST at 1.383 V, 23 mV under the static threshold, where the model asserts 1.3 us after the crossing (about 1 mV at that rate). It also leaves out the coarse reset's hysteresis of about 10 mV, any delay on a rising supply, and the supply current.
+RESPONSE_S is the delay that the whole macro shows on a fall from VDD to 0 V in 10 us, where the comparator's fall-rate boost acts, so on that fall the model asserts where the transistors do. On slower falls the comparator answers later, because its overdrive grows slowly and the boost is weaker. At tt a 1 ms fall asserted the transistors at 1.387 V, 19 mV under their slow-fall threshold, where the model asserts 0.6 mV under its own (the model bench's macro deck with a 1 ms fall added, run while the fit was set up and not part of the bench). Falls faster than 10 us are not compared. The model also leaves out the coarse reset's hysteresis of about 10 mV, any delay on a rising supply, and the supply current.
 
 ## Parameters
 
-Every default is the tt value, kept once in model/defaults.svh, that the model bench (below) fitted from block simulations with the core extracted, `signoff sim signoff/tispor.toml model --corner tt`.
+Every default is the tt value, kept once in model/defaults.svh, that the model bench (below) fitted from block and whole-macro simulations with the core extracted, `signoff sim signoff/tispor.toml model --corner tt`.
 
 | parameter | meaning | default | fitted from |
 |---|---|---|---|
 | TAP_RATIO | VSENSE / VDD | 0.3332 | sense with the reference, 300 ms at the expected trip, so the stack's currents set it |
-| VREF_V | threshold reference plus the comparator's input offset on a falling input (V) | 0.46803 | the same run for VREF, the comparator's slow input ramp for the offset |
-| HYST_V | rising minus falling threshold at VDD (V) | 0.069516 | comparator's input hysteresis over TAP_RATIO |
-| RESPONSE_S | falling-threshold crossing to nRST low (s) | 1.3e-6 | comparator and gain stage on an input fall at the rate of a 10 us supply fall |
+| VREF_V | threshold reference plus the comparator's input offset on a falling input (V) | 0.46844 | the same run for VREF, the comparator's slow input ramp for the offset |
+| HYST_V | rising minus falling threshold at VDD (V) | 0.068286 | comparator's input hysteresis over TAP_RATIO |
+| RESPONSE_S | falling-threshold crossing to nRST low (s) | 0.34411e-6 | the whole macro on the 10 us fall: its slow-fall threshold less its VDD at nRST assertion, over the fall rate |
 | COARSE_V | VDD below which nRST is held low (V) | 0.94421 | coarse reset's last CLRB rise on a 100 us power-up |
 | RUN_MIN_V | lowest VDD at which the reference runs (V) | 0.83894 | RUN falling on a 2 ms droop to 0.5 V |
-| START_S | PD fall to RUN (s) | 12.465e-6 | reference, timer and coarse reset with the comparator and threshold reference on VBP |
+| START_S | PD fall to RUN (s) | 12.466e-6 | reference, timer, coarse reset and sense, with the comparator and threshold reference on VBP |
 | READY_S | RUN to READY (s) | 41.43e-6 | the same run, RUN to TDONE |
 
-With these defaults VFALL is 1.4047 V against the macro's 1.406 V on the thresholds bench's slow fall, and VRISE is 1.4742 V.
+With these defaults VFALL is 1.4059 V against the macro's 1.4061 V on the thresholds bench's slow pass, and VRISE is 1.4742 V.
 
 The parameters of a corner are set on the instance in a chip bench:
 
@@ -63,23 +63,42 @@ vvp -n build/model/tb_tispor.vvp
 
 ## Fit at each corner
 
-scripts/model_bench.tcl is the command of the bench named model in signoff/tispor.toml. At each corner it simulates the blocks through the corner's header and the configured netlists (the drawn blocks extracted), in four decks: the reference with the timer and coarse reset (COARSE_V, START_S, READY_S, RUN_MIN_V), the reference with the threshold reference and sense held at the corner's supply and then at the expected trip for 300 ms (VREF and TAP_RATIO), and the comparator with its real bias and the output block's gain stage (offset, hysteresis, RESPONSE_S). It then runs model/tb_fall.sv in Icarus with those parameters on a slow fall, runs the whole macro on the thresholds bench's slow fall, and prints vfall_error_mv, the distance between the two falling thresholds. It exits non-zero when a simulation fails or a fit finds nothing. The row model_agreement holds the distance to 15 mV.
+scripts/model_bench.tcl is the command of the bench named model in signoff/tispor.toml. At each corner it simulates through the corner's header and the configured netlists (the drawn blocks extracted) in four decks, runs the model in Icarus, and compares the two.
 
-| corner | TAP_RATIO | VREF_V (V) | HYST_V (mV) | START_S (us) | READY_S (us) | model VFALL (V) | macro VFALL (V) | distance (mV) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.3332 | 0.4680 | 69.5 | 12.5 | 41.4 | 1.4046 | 1.4060 | 1.34 |
-| ss_cold | 0.3333 | 0.4971 | 68.6 | 15.8 | 69.1 | 1.4917 | 1.4937 | 1.99 |
-| ff_hot | 0.3331 | 0.4356 | 77.5 | 9.4 | 23.1 | 1.3078 | 1.3108 | 3.00 |
-| ss_cross | 0.3333 | 0.5127 | 70.0 | 15.6 | 40.4 | 1.5383 | 1.5393 | 0.97 |
-| ff_cross | 0.3329 | 0.4187 | 68.6 | 13.1 | 44.1 | 1.2576 | 1.2577 | 0.14 |
+| deck | circuit and stimulus | gives |
+|---|---|---|
+| reference | bias, threshold reference, comparator, coarse reset, timer and sense; power-up with PD high, PD low at 200 us, a 2 ms droop to 0.5 V from 500 us | COARSE_V, START_S, READY_S, RUN_MIN_V, and the expected trip from VREF and the capacitive tap at 490 us |
+| settle | bias, threshold reference, sense and comparator held 300 ms at the expected trip | VREF and TAP_RATIO |
+| comparator | comparator with its bias and the output block's gain stage at the trip's supply, a slow input ramp through VREF and back | offset (added to VREF_V) and HYST_V |
+| macro | whole macro, the 10 us fall of bench/fall.sp and then the thresholds bench's slow pass | RESPONSE_S, and the macro's two figures |
 
-The figures come from `signoff sim signoff/tispor.toml model --corner CORNER`, one corner a run, and the CI run of main at commit 484e502 printed the same distances (1.34, 1.97, 3.00, 0.97 and 0.14 mV). The model's threshold sits 0.1 to 3 mV under the macro's because the comparator is fitted on a slow input ramp with VDD held, while the macro's supply falls at 1 mV/ms.
+The macro deck powers the macro up from 0 V in 100 us, holds VDD to 400 us, and lets it fall towards 0 V at VDD per 10 us with a time point every 5 ns, as bench/fall.sp does. The fall stops 0.2 V under the expected trip, after nRST has asserted, and VDD returns. The slow pass then falls at 1 V/ms to 80 mV above the model's threshold and at 1 mV/ms to 40 mV under it. RESPONSE_S is the macro's slow-fall threshold less its VDD at nRST assertion on the 10 us fall, divided by the fall rate. model/tb_fall.sv then runs the model with the fitted parameters on the same 10 us fall and on a 1 mV/ms fall, and the bench prints the distance between the model's and the macro's VDD at nRST assertion on each: vassert_error_mv, held to 20 mV by the row model_fast_fall, and vfall_error_mv, held to 15 mV by model_agreement. It exits non-zero when a simulation fails, a fit finds nothing, READY and nRST are not both high as a fall begins, or nRST has not fallen before VDD stops.
 
-The planted sense-tap fault (tests/faults/sense_tap_moved.patch) moves the fitted tap to 0.655 and the model's falling threshold to the coarse level, 0.944 V at tt, while the macro's nRST falls at 1.057 V, so model_agreement fails by 113 mV. signoff/tispor.toml lists it as a fault of that row.
+Because RESPONSE_S comes from the same fall, the model's distance on the 10 us fall is its threshold error on the slow fall plus the steps of the two readings. The row model_fast_fall holds the model's equations to the response fitted at each corner, and it fails when the model does not apply it (see Planted faults).
+
+| corner | TAP_RATIO | VREF_V (V) | HYST_V (mV) | RESPONSE_S (us) | START_S (us) | READY_S (us) |
+|---|---|---|---|---|---|---|
+| tt | 0.3332 | 0.4684 | 68.3 | 0.344 | 12.5 | 41.4 |
+| ss_cold | 0.3333 | 0.4977 | 66.7 | 0.451 | 15.8 | 69.1 |
+| ff_hot | 0.3331 | 0.4364 | 71.4 | 0.488 | 9.4 | 23.1 |
+| ss_cross | 0.3333 | 0.5127 | 70.1 | 0.557 | 15.6 | 40.4 |
+| ff_cross | 0.3329 | 0.4185 | 69.1 | 0.329 | 13.1 | 44.1 |
+
+| corner | model VFALL (V) | macro VFALL (V) | distance (mV) | model on the 10 us fall (V) | macro on the 10 us fall (V) | distance (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.4059 | 1.4061 | 0.19 | 1.3439 | 1.3441 | 0.25 | 86 |
+| ss_cold | 1.4935 | 1.4937 | 0.13 | 1.4164 | 1.4165 | 0.11 | 85 |
+| ff_hot | 1.3102 | 1.3108 | 0.63 | 1.2135 | 1.2141 | 0.57 | 90 |
+| ss_cross | 1.5382 | 1.5393 | 1.07 | 1.4429 | 1.4440 | 1.09 | 92 |
+| ff_cross | 1.2572 | 1.2577 | 0.59 | 1.2008 | 1.2014 | 0.57 | 90 |
+
+The figures come from `signoff sim signoff/tispor.toml model --corner CORNER` at commit b888de6, one run a corner and two runs at a time, on the extracted core with the coarse reset, timer and output block from their schematic. CPU is the user and system time of the whole command on one core while other simulations shared the eight cores, and ngspice's analysis takes 78 to 86 s of it, the macro deck about half. At tt the macro's VDD at assertion on the 10 us fall, 1.3441 V, is within 0.2 mV of the 1.34425 V that bench/fall.sp gave when run by hand on the same netlists. The model's slow-fall threshold sits 0.1 to 1.1 mV under the macro's because the comparator is fitted on a slow input ramp with VDD held, while the macro's supply falls at 1 mV/ms.
+
+The planted sense-tap fault (tests/faults/sense_tap_moved.patch) moves the fitted tap to 0.655 and the model's falling threshold to the coarse level, 0.944 V at tt. The macro's nRST then falls at TAPFALL V on the slow pass's 1 V/ms approach, above the window of the slow pass, so model_agreement fails by TAPERR mV (one run at tt on a patched copy). signoff/tispor.toml lists it as a fault of that row.
 
 ## Testbench
 
-`make model-test` compiles model/tb_tispor.sv with the model into build/model, runs it and then runs it again on every planted fault in model/faults. It does not need the PDK, and `make test` runs it before the signoff configurations. `vvp -n build/model/tb_tispor.vvp +verbose` prints every output change with the supply at that time. The bench takes well under a second.
+`make model-test` first runs scripts/tests/model_fit.test, which checks the fit script's reading of deck figures, its RESPONSE_S and its time grid on known, garbled and missing inputs (tests/cases/model_fit). It then compiles model/tb_tispor.sv with the model into build/model, runs it, and runs it again on every planted fault in model/faults. It does not need the PDK, and `make test` runs it before the signoff configurations. `vvp -n build/model/tb_tispor.vvp +verbose` prints every output change with the supply at that time. The bench takes well under a second.
 
 | case | stimulus | expected |
 |---|---|---|
@@ -105,3 +124,6 @@ Each patch in model/faults states its bug in its first lines. make applies it to
 |---|---|
 | bod_without_ready.patch | BOD follows the decision whether READY is high or not |
 | hysteresis_sign_swapped.patch | the hysteresis is subtracted, so the rising threshold sits below the falling one |
+| response_ignored.patch | the decision ignores RESPONSE_S, so nRST asserts as soon as VDD is under VFALL |
+
+The testbench catches response_ignored.patch in every case that crosses VFALL, the short glitch among them. The same patch is the fault that model_fast_fall must catch: on a copy of the project with it applied, `signoff sim signoff/tispor.toml model --corner tt` printed vassert_error_mv = 61.67, the model asserting at 1.4058 V where the macro asserts at 1.3441 V, so the row fails, while model_agreement stays at 0.19 mV.
