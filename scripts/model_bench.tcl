@@ -299,9 +299,9 @@ set vfall [figure $text vassert_slow_v]
 # The macro's loss under its own slow-fall threshold on the fall gives the model's delay, so
 # the model's threshold error shows on the fast fall as it does on the slow one.
 if {[catch {model_fit::fall_response $vfall $vassert $fast_rate} response]} { fail $response }
-if {[dict get $response lead] ne ""} {
+if {[dict get $response early] ne ""} {
     puts stderr [format "model bench: the macro asserts %.2f mV above its slow-fall threshold on the 10 us fall, RESPONSE_S taken as 0" \
-        [expr {-1000.0 * [dict get $response lead]}]]
+        [expr {-1000.0 * [dict get $response early]}]]
 }
 dict set parameters RESPONSE_S [dict get $response RESPONSE_S]
 dict for {name value} $parameters {

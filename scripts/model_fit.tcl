@@ -16,13 +16,13 @@ proc model_fit::numbers {args} {
 
 # RESPONSE_S from the macro's slow-fall threshold and its assertion on a fall at rate V/s
 # The model asserts RESPONSE_S after VDD passes VFALL, so it loses RESPONSE_S times the rate. A
-# loss under zero is returned as the lead and gives 0, because the model has no lead.
+# loss under zero is returned as early and gives 0, because the model cannot assert early.
 proc model_fit::fall_response {vfall fast rate} {
     numbers vfall $vfall fast $fast rate $rate
     if {$rate <= 0} { error "the fall rate must be above zero: $rate" }
     set loss [expr {$vfall - $fast}]
-    set lead [expr {$loss < 0 ? $loss : ""}]
-    return [dict create RESPONSE_S [expr {max($loss, 0.0) / $rate}] lead $lead]
+    set early [expr {$loss < 0 ? $loss : ""}]
+    return [dict create RESPONSE_S [expr {max($loss, 0.0) / $rate}] early $early]
 }
 
 # corners of a source that force the solver's time points

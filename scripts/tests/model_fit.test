@@ -31,7 +31,7 @@ test figure-missing {a run where nRST never fell has no figure} -body {
 # fall response
 proc response {vfall fast rate} {
     set result [model_fit::fall_response $vfall $fast $rate]
-    list [format %.4g [dict get $result RESPONSE_S]] [dict get $result lead]
+    list [format %.4g [dict get $result RESPONSE_S]] [dict get $result early]
 }
 
 test fall-known {60 mV lost on a 10 us fall from 1.8 V} -body {
@@ -42,9 +42,9 @@ test fall-rate {twice the rate halves RESPONSE_S} -body {
     response 1.40 1.34 360e3
 } -result {1.667e-07 {}}
 
-test fall-lead {an assertion above the threshold gives 0 and is returned as the lead} -body {
+test fall-early {an assertion above the threshold gives 0 and is returned as early} -body {
     set result [model_fit::fall_response 1.40 1.41 180e3]
-    list [format %.4g [dict get $result RESPONSE_S]] [format %.3f [dict get $result lead]]
+    list [format %.4g [dict get $result RESPONSE_S]] [format %.3f [dict get $result early]]
 } -result {0 -0.010}
 
 test fall-garbled {a value that is not a number fails} -body {

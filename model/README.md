@@ -28,7 +28,7 @@ In normal operation READY rises START_S + READY_S after VDD passes RUN_MIN_V on 
 
 While PD is high, READY and BOD are low and nRST keeps the level it had when PD rose. A droop below RUN_MIN_V stops the reference, which clears READY and leaves both latches holding. A droop below COARSE_V also pulls nRST and BOD low. In both cases the wake-up repeats when VDD returns. A PD pin that is undriven or unknown is treated as high, so the outputs stay known in a chip simulation that leaves it open. The outputs start low at time zero and are never unknown.
 
-RESPONSE_S is the delay that the whole macro shows on a fall from VDD to 0 V in 10 us, where the comparator's fall-rate boost acts, so on that fall the model asserts where the transistors do. On slower falls the comparator answers later, because its overdrive grows slowly and the boost is weaker. At tt a 1 ms fall asserted the transistors at 1.387 V, 19 mV under their slow-fall threshold, where the model asserts 0.6 mV under its own (the model bench's macro deck with a 1 ms fall added, run while the fit was set up and not part of the bench). Falls faster than 10 us are not compared. The model also leaves out the coarse reset's hysteresis of about 10 mV, any delay on a rising supply, and the supply current.
+RESPONSE_S is the delay that the whole macro shows on a fall from VDD to 0 V in 10 us, where the comparator's fall feed-forward acts, so on that fall the model asserts where the transistors do. On slower falls the delay is longer, because the comparator's overdrive grows slowly. At tt the transistors assert at 1.394 V on a 1 ms fall, 15 mV under their slow-fall threshold and nearly as far as on the 10 us fall, while the model asserts 0.2 mV under its own threshold (the model bench's macro deck at tt with a 1 ms fall appended, run by hand and not part of the bench). Falls faster than 10 us are not compared. The model also leaves out the coarse reset's hysteresis of about 10 mV, any delay on a rising supply, and the supply current.
 
 ## Parameters
 
@@ -37,15 +37,15 @@ Every default is the tt value, kept once in model/defaults.svh, that the model b
 | parameter | meaning | default | fitted from |
 |---|---|---|---|
 | TAP_RATIO | VSENSE / VDD | 0.3332 | sense with the reference, 300 ms at the expected trip, so the stack's currents set it |
-| VREF_V | threshold reference plus the comparator's input offset on a falling input (V) | 0.46844 | the same run for VREF, the comparator's slow input ramp for the offset |
-| HYST_V | rising minus falling threshold at VDD (V) | 0.068286 | comparator's input hysteresis over TAP_RATIO |
-| RESPONSE_S | falling-threshold crossing to nRST low (s) | 0.34411e-6 | the whole macro on the 10 us fall: its slow-fall threshold less its VDD at nRST assertion, over the fall rate |
+| VREF_V | threshold reference plus the comparator's input offset on a falling input (V) | 0.4695 | the same run for VREF, the comparator's slow input ramp for the offset |
+| HYST_V | rising minus falling threshold at VDD (V) | 0.065108 | comparator's input hysteresis over TAP_RATIO |
+| RESPONSE_S | falling-threshold crossing to nRST low (s) | 0.090667e-6 | the whole macro on the 10 us fall: its slow-fall threshold less its VDD at nRST assertion, over the fall rate |
 | COARSE_V | VDD below which nRST is held low (V) | 0.94421 | coarse reset's last CLRB rise on a 100 us power-up |
 | RUN_MIN_V | lowest VDD at which the reference runs (V) | 0.83894 | RUN falling on a 2 ms droop to 0.5 V |
 | START_S | PD fall to RUN (s) | 12.466e-6 | reference, timer, coarse reset and sense, with the comparator and threshold reference on VBP |
 | READY_S | RUN to READY (s) | 41.43e-6 | the same run, RUN to TDONE |
 
-With these defaults VFALL is 1.4059 V against the macro's 1.4061 V on the thresholds bench's slow pass, and VRISE is 1.4742 V.
+With these defaults VFALL is 1.4091 V, as is the macro's on the thresholds bench's slow pass, and VRISE is 1.4742 V.
 
 The parameters of a corner are set on the instance in a chip bench:
 
@@ -78,23 +78,23 @@ Because RESPONSE_S comes from the same fall, the model's distance on the 10 us f
 
 | corner | TAP_RATIO | VREF_V (V) | HYST_V (mV) | RESPONSE_S (us) | START_S (us) | READY_S (us) |
 |---|---|---|---|---|---|---|
-| tt | 0.3332 | 0.4684 | 68.3 | 0.344 | 12.5 | 41.4 |
-| ss_cold | 0.3333 | 0.4977 | 66.7 | 0.451 | 15.8 | 69.1 |
-| ff_hot | 0.3331 | 0.4364 | 71.4 | 0.488 | 9.4 | 23.1 |
-| ss_cross | 0.3333 | 0.5127 | 70.1 | 0.557 | 15.6 | 40.4 |
-| ff_cross | 0.3329 | 0.4185 | 69.1 | 0.329 | 13.1 | 44.1 |
+| tt | 0.3332 | 0.4695 | 65.1 | 0.091 | 12.5 | 41.4 |
+| ss_cold | 0.3333 | 0.4986 | 64.1 | 0.358 | 15.8 | 69.1 |
+| ff_hot | 0.3331 | 0.4378 | 71.7 | 0.251 | 9.4 | 23.1 |
+| ss_cross | 0.3333 | 0.5141 | 65.7 | 0.499 | 15.6 | 40.4 |
+| ff_cross | 0.3329 | 0.4197 | 64.8 | 0.062 | 13.1 | 44.1 |
 
 | corner | model VFALL (V) | macro VFALL (V) | distance (mV) | model on the 10 us fall (V) | macro on the 10 us fall (V) | distance (mV) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.4059 | 1.4061 | 0.19 | 1.3439 | 1.3441 | 0.25 | 86 |
-| ss_cold | 1.4935 | 1.4937 | 0.13 | 1.4164 | 1.4165 | 0.11 | 85 |
-| ff_hot | 1.3102 | 1.3108 | 0.63 | 1.2135 | 1.2141 | 0.57 | 90 |
-| ss_cross | 1.5382 | 1.5393 | 1.07 | 1.4429 | 1.4440 | 1.09 | 92 |
-| ff_cross | 1.2572 | 1.2577 | 0.59 | 1.2008 | 1.2014 | 0.57 | 90 |
+| tt | 1.4091 | 1.4091 | 0.04 | 1.3927 | 1.3928 | 0.03 | 81 |
+| ss_cold | 1.4961 | 1.4971 | 1.01 | 1.4349 | 1.4360 | 1.01 | 87 |
+| ff_hot | 1.3142 | 1.3137 | 0.52 | 1.2645 | 1.2639 | 0.60 | 89 |
+| ss_cross | 1.5426 | 1.5429 | 0.32 | 1.4573 | 1.4575 | 0.25 | 92 |
+| ff_cross | 1.2607 | 1.2606 | 0.10 | 1.2501 | 1.2499 | 0.15 | 95 |
 
-The figures come from `signoff sim signoff/tispor.toml model --corner CORNER` at commit b888de6, one run a corner and two runs at a time, on the extracted core with the coarse reset, timer and output block from their schematic. CPU is the user and system time of the whole command on one core while other simulations shared the eight cores, and ngspice's analysis takes 78 to 86 s of it, the macro deck about half. At tt the macro's VDD at assertion on the 10 us fall, 1.3441 V, is within 0.2 mV of the 1.34425 V that bench/fall.sp gave when run by hand on the same netlists. The model's slow-fall threshold sits 0.1 to 1.1 mV under the macro's because the comparator is fitted on a slow input ramp with VDD held, while the macro's supply falls at 1 mV/ms.
+The figures come from `signoff sim signoff/tispor.toml model --corner CORNER` on the scripts of commit eac33f4, one run a corner and two runs at a time, on the extracted core with the coarse reset, timer and output block from their schematic. CPU is the user and system time of the whole command on one core while other simulations shared the eight cores, and ngspice's analysis takes 74 to 88 s of it, the macro deck about half. At tt the macro's VDD at assertion on the 10 us fall, 1.39278 V, is within 0.01 mV of the fall bench's 1.39277 V (`signoff sim signoff/tispor.toml fall --corner tt --samples 0`, 59 s of CPU). The two slow-fall thresholds agree within about 1 mV. On the 10 us fall the macro asserts 11 to 85 mV under its slow-fall threshold, least at ff_cross and tt, where the comparator's fall feed-forward offsets most of the lag.
 
-The planted sense-tap fault (tests/faults/sense_tap_moved.patch) moves the fitted tap to 0.655 and the model's falling threshold to the coarse level, 0.944 V at tt. The macro's nRST then falls at TAPFALL V on the slow pass's 1 V/ms approach, above the window of the slow pass, so model_agreement fails by TAPERR mV (one run at tt on a patched copy). signoff/tispor.toml lists it as a fault of that row.
+The planted sense-tap fault (tests/faults/sense_tap_moved.patch) moves the fitted tap to 0.655 and the model's falling threshold to the coarse level, 0.944 V at tt. The macro's nRST then falls at 1.076 V as VDD approaches the slow pass at 1 V/ms, and at 1.234 V on the 10 us fall, so model_agreement fails by 132 mV and model_fast_fall by 290 mV (one run at tt on a patched copy, 124 s of CPU, because the fast fall then reaches under the coarse level and the macro wakes up again). signoff/tispor.toml lists it as a fault of model_agreement.
 
 ## Testbench
 
@@ -126,4 +126,4 @@ Each patch in model/faults states its bug in its first lines. make applies it to
 | hysteresis_sign_swapped.patch | the hysteresis is subtracted, so the rising threshold sits below the falling one |
 | response_ignored.patch | the decision ignores RESPONSE_S, so nRST asserts as soon as VDD is under VFALL |
 
-The testbench catches response_ignored.patch in every case that crosses VFALL, the short glitch among them. The same patch is the fault that model_fast_fall must catch: on a copy of the project with it applied, `signoff sim signoff/tispor.toml model --corner tt` printed vassert_error_mv = 61.67, the model asserting at 1.4058 V where the macro asserts at 1.3441 V, so the row fails, while model_agreement stays at 0.19 mV.
+The testbench catches response_ignored.patch in every case that crosses VFALL, the short glitch among them. The same patch is the fault that model_fast_fall must catch, and it does so where the macro's response exceeds the row's 20 mV: on copies of the project with it applied, `signoff sim signoff/tispor.toml model` printed vassert_error_mv = 60.12 at ss_cold, so the row fails there, and 16.26 at tt, where the fall feed-forward leaves a response of only 16 mV. model_agreement stays at 1.01 and 0.04 mV. From the responses in the table, the row would also fail at ff_hot and ss_cross and pass at ff_cross, which were not run with the patch.
