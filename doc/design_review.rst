@@ -166,9 +166,8 @@ block's own configuration and from signoff/tispor.toml with the four drawn block
      - Transmission-gate latches whose every node is driven in both states. The numerical cause is
        named in doc/failures.rst and fixed in the option set (chgtol 1e-17, reltol 1e-4) and a 2 us
        maximum step.
-     - tests/cases/latch_flip.sp: the latches flip at 10 us steps and hold at 2 us. The ramp
-       bench's 10 ms rise at the five corners: one release each, reset_hold met. Every tt mismatch
-       sample gives a figure.
+     - The ramp bench's 10 ms rise at the five corners: one release each, reset_hold met. Every tt
+       mismatch sample gives a figure. The option set did not hold the latches (H3 below).
    * - F4
      - A short PD pulse leaves the reference slow for about 190 us.
      - serious
