@@ -9,6 +9,10 @@ loads, junction areas) at the five corners of the lock, from the trials and mism
 the README names, unless the entry says otherwise. The entries L1 to L11 are findings met while the
 core was drawn and simulated from its extraction. Their results come from signoff run on each
 block's own configuration and from signoff/tispor.toml with the four drawn blocks extracted.
+H1 to H6 come from the review of the drawn core and the model, I5 to I7 from the review of the
+plan's changes after it. Their results come from signoff sim on signoff/tispor.toml with the four
+drawn blocks extracted and the coarse reset, timer and output block schematic, and from the CI run
+that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -324,4 +328,69 @@ block's own configuration and from signoff/tispor.toml with the four drawn block
      - moderate
      - The run detector of L7. READY comes 155 us after PD in a short deck on the extracted core.
      - function at ss_cold, PD pulse held through the droop to 1.15 V (CI).
-
+   * - H1
+     - nRST asserts below 1.20 V on a 10 us fall at ff_cross in four of 12 mismatch samples, and
+       1.2045 V on the nominal die.
+     - serious
+     - Fall-rate feed-forward into the reset side of the load mirror raised from a quarter to three
+       quarters of a boost unit (XBL1 to XBL3). The cause, VREF's sag (26 to 28 mV at VDD), the
+       capacitive tap's lag (11 to 14 mV) and the comparator (14 to 15 mV), is in
+       doc/failures.rst.
+     - fast_fall_assert, fall bench read on a 10 ns grid, 12 samples: 1.2297 to 1.2792 V at
+       ff_cross and 1.2422 to 1.2959 V at ff_hot with seed 2 (signoff sim); the row's own samples
+       in CI. The static falling threshold moved up by about 3 mV at the crossings.
+   * - H2
+     - nRST releases twice on slow rises and on the thresholds bench's slow pass.
+     - serious
+     - Minimum nfet XKC from hyst_b to the comparator output, so the switch of the hysteresis
+       pushes CMP towards the new decision. The cause is in doc/failures.rst.
+     - kick bench (INP 0.1 mV past each trip, HYST switched by a source): kick_falling and
+       kick_rising at the five corners, margins 4.2 to 13.0 mV and 6.4 to 14.3 mV. Slow pass of the
+       thresholds bench written out at tt, ss_cold, ss_cross and ff_cross: one nRST edge each way.
+       Edge-count rows on the thresholds bench and the 10 ms rise (CI), 30 ms rises in make rise30.
+   * - H3
+     - The brown-out latch flips with its enable closed on a 10 ms rise at ff_hot.
+     - serious
+     - The brown-out latch is forced low through conducting devices while its enable is closed, so
+       it has one closed state. The reset latch, which must hold through power-down, carries 53 fF
+       on each node. The mechanism, a rejected step whose retry starts from the loaded state, is
+       named in doc/failures.rst.
+     - tests/cases/latch_flip.sp and latch_flip_paths.sp hold; make latch-charge (in make test),
+       960 cases, none flipped. tests/cases/latch_ready.sp still loads the reset latch 1.89 us
+       before READY, on signoff/pending (reset_latch_early_load).
+   * - H4
+     - The model asserts 176 mV late on a 10 us fall.
+     - serious for the model
+     - RESPONSE_S fitted from the macro's own 10 us fall in the model bench.
+     - model_fast_fall at the five corners, within 1.01 mV (signoff sim); make model-test catches
+       a model that ignores RESPONSE_S.
+   * - H5
+     - function and wake take up to 653 s and 262 s of one core.
+     - moderate
+     - See I6.
+     - CPU times in the README from the CI run.
+   * - H6
+     - Comments that no longer match the devices.
+     - minor
+     - tispor_timer's XMD and tispor_output's gain stack comments corrected.
+     - Read against the netlists.
+   * - I5
+     - The latch and chatter fixes could not be verified as written.
+     - serious
+     - Both stated as circuit properties with numbers: the critical-charge decks for the latches
+       and the kick bench for the hysteresis switch.
+     - As H2 and H3.
+   * - I6
+     - CI would not fit 30 minutes with every addition.
+     - moderate
+     - function and wake split into short benches, faults aimed at short benches, 30 ms rises a
+       recorded make target.
+     - CI time and CPU times in the README.
+   * - I7
+     - A 0.15 us response still misses at 3 sigma.
+     - moderate
+     - As H1. On the 10 us fall the feed-forward now asserts nRST ahead of the comparator input's
+       own crossing at ff_cross (assert_delay_us -0.09 to -0.26 us over the samples).
+     - fast_fall_assert, 12 samples at ff_cross and ff_hot, at least 1.215 V. Over the row's 12
+       samples at ff_cross (signoff sim) the assertion has a mean of 1.2486 V and a sigma of
+       13.1 mV, so about 1.209 V at 3 sigma: above 1.20 V, but not with the 10 mV the review asked.
