@@ -3,8 +3,8 @@
 * gain stage
 * The cascode (gate at VSS) keeps the large drain of the L=5 source off the
 * gain node, so the weak bias current only has to slew a few fF.
-Xgain_top gain CMP gain_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of three minimum, trip near 0.6 V with little load on CMP
-Xgain_middle gain_stack CMP gain_stack2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of three minimum
+Xgain_top gain CMP gain_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of four minimum, trip near 0.6 V with little load on CMP
+Xgain_middle gain_stack CMP gain_stack2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of four minimum
 Xgain_lower gain_stack2 CMP gain_stack3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of four minimum
 Xgain_bottom gain_stack3 CMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack of four minimum
 Xsource_a source VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror unit, I0
