@@ -70,8 +70,8 @@ Xrst_q_cap rst_q VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, to VSS because 
 Xrst_fb_cap rst_fb VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF
 
 * brown-out latch
-* Same structure with its own enable pair. PD and clear each pull both stack
-* nodes low, so no stack node floats whichever of them is high.
+* Same structure with its own enable pair. Clear and the closed enable each
+* pull both stack nodes low, so no stack node floats.
 Xbod_enb_n bod_enable_b arm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xbod_enb_p bod_enable_b arm VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced with n
 Xbod_en_n bod_enable bod_enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
