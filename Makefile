@@ -10,14 +10,14 @@ IVERILOG := iverilog -g2012 -Wall -Imodel
 MODEL_FLAGS :=
 
 # the model bench runs without the kit
-ifneq ($(filter-out model-test calc-test clean,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter-out model-test calc-test edges-test clean,$(or $(MAKECMDGOALS),all)),)
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds sky130A)
 endif
 endif
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all powerup test model-test calc calc-test tolerance layout plots clean
+.PHONY: all powerup test model-test calc calc-test edges-test tolerance layout plots clean
 
 all: powerup
 
@@ -56,7 +56,7 @@ model-test:
 	done
 
 # every configuration runs, and the target fails if any of them neither passes nor stays open
-test: model-test calc-test latch-charge layout
+test: model-test calc-test latch-charge edges-test layout
 	@mkdir -p build/test; failed=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -87,6 +87,9 @@ calc:
 
 calc-test:
 	tclsh calc/tests/all.tcl
+
+edges-test:
+	tclsh tests/scripts/edges.test
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -157,3 +160,25 @@ records-reference:
 latch-charge:
 	tclsh tests/scripts/latch_charge.test
 	tclsh scripts/latch_charge.tcl
+
+# 30 ms rises from 0 V on the ramp bench at the five corners, two runs at a time, outside CI
+# signoff's exit status is printed and not judged, because the rows of the ramp bench may fail on
+# a rise this slow; every corner must still leave its rise table.
+RISE30_CORNERS := tt ss_cold ff_hot ss_cross ff_cross
+
+.PHONY: rise30
+rise30: layout
+	@rm -rf build/rise30 && mkdir -p build/rise30
+	@printf '%s\n' $(RISE30_CORNERS) | xargs -P 2 -I{} sh -c \
+	  'signoff sim $(CONFIG) ramp --corner {} --at t1=30m --at tramp=10u -j 1 --out build/rise30/{} \
+	     > build/rise30/{}.log 2>&1; \
+	   echo "signoff sim ramp --corner {} --at t1=30m exited $$?"'
+	@{ echo "| corner | nRST rises | nRST falls | BOD rises | BOD falls | nRST or BOD while READY is low (% of VDD) |"; \
+	  echo "|---|---|---|---|---|---|"; \
+	  for corner in $(RISE30_CORNERS); do \
+	    table=$$(ls build/rise30/$$corner/spec/ramp/*/rise.txt 2>/dev/null | head -n 1); \
+	    tclsh scripts/edges.tcl -row $$corner "$$table" || exit 1; \
+	  done; } > build/rise30/edges.md; status=$$?; cat build/rise30/edges.md; \
+	for corner in $(RISE30_CORNERS); do \
+	  grep -h 'Total analysis time' build/rise30/$$corner/spec/ramp/*/run.log | sed "s/^/$$corner: /"; \
+	done; exit $$status

@@ -32,13 +32,21 @@ Vboost_probe vdd boost_source 0
 Xboost_copy boost_copy boost_copy boost_source vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
-save v(vdd) v(nrst) v(ready) v(xdut.vsense) v(xdut.vref) i(vboost_probe)
+save v(vdd) v(nrst) v(bod) v(ready) v(xdut.vsense) v(xdut.vref) i(vboost_probe)
 tran 0.1u $&tstop 0 2u
 let vhalf = 0.5*v(vdd)
 let gap = v(nrst) - vhalf
 let share = 100*v(nrst)/max(v(vdd), 0.1)
 let input = v(xdut.vsense) - v(xdut.vref)
 let tap = v(xdut.vsense)/max(v(vdd), 0.1)
+
+* slow rise from 0.1 v to the end of its hold, for scripts/edges.tcl
+* The window opens at 0.1 V because at the first points VDD and the outputs are all near 1e-61 V,
+* where the sign of their difference is noise.
+let inside = (time le t2)*(v(vdd) ge 0.1)
+set wr_vecnames
+set wr_singlescale
+wrdata rise.txt v(vdd) v(nrst) v(bod) v(ready) inside
 
 * rising threshold, the last release on the slow rise
 * Taking the last crossing keeps a false early release inside the window it is judged in.

@@ -37,9 +37,15 @@ Vcap_probe tap_copy cap_top 0
 Xcap_copy cap_top 0 sky130_fd_pr__cap_mim_m3_1 w=21.85 l=21.85
 
 .control
-save v(vdd) v(nrst)
+save v(vdd) v(nrst) v(bod) v(ready)
 tran 1u $&tstop 0 2u
 let gap = v(nrst) - 0.5*v(vdd)
+
+* power-up from 0.1 v to the end of its hold, for scripts/edges.tcl
+let inside = (time lt t2)*(v(vdd) ge 0.1)
+set wr_vecnames
+set wr_singlescale
+wrdata powerup.txt v(vdd) v(nrst) v(bod) v(ready) inside
 
 * coarse pass
 let tf = 1e99
@@ -86,9 +92,13 @@ alterparam vback = $&vback
 alterparam vend = $&vend
 alterparam slope = 1
 reset
-save v(vdd) v(nrst) v(xdut.vsense) v(xdut.vref) v(xdut.xcomp.tail) i(vstack_probe) i(vcap_probe)
+save v(vdd) v(nrst) v(bod) v(ready) v(xdut.vsense) v(xdut.vref) v(xdut.xcomp.tail) i(vstack_probe) i(vcap_probe)
 tran 1u $&tstop 0 100u
 let gap = v(nrst) - 0.5*v(vdd)
+
+* slow pass for scripts/edges.tcl, every point from the end of the fast fall
+let inside = time ge t2
+wrdata slow.txt v(vdd) v(nrst) v(bod) v(ready) inside
 
 * thresholds at nrst crossing half of vdd
 * The rising threshold is the first release from 1 us after the falling trip, past the edge

@@ -1,0 +1,80 @@
+tispor function, pd pulse inside a wake-up
+.include spice/tispor.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* power-up, a 10 us pd pulse after ready and a 1 us pulse 20 us into the wake-up that follows
+Vsup sup 0 pwl(0 0 100u {vdd} 300u {vdd})
+Rsup sup vdd 10
+
+* pd follows vdd through 1 kohm
+Epd_level pd_high 0 vdd 0 1
+Vpd_gate pd_gate 0 pwl(0 0 300u 0 300.001u 1 310u 1 310.001u 0 330u 0 330.001u 1 331u 1 331.001u 0)
+Bpd pd_src 0 v = v(pd_gate)*v(pd_high)
+Rpd pd_src pd 1k
+
+Xdut vdd 0 pd nrst bod ready tispor
+
+Eload vload 0 vdd 0 1
+Cl_nrst nrst 0 50f
+Cl_bod bod 0 50f
+Cl_ready ready 0 50f
+Xl_nrst nrst 0 0 vload vload nrst_load sky130_fd_sc_hd__inv_1
+Xl_bod bod 0 0 vload vload bod_load sky130_fd_sc_hd__inv_1
+Xl_ready ready 0 0 vload vload ready_load sky130_fd_sc_hd__inv_1
+
+.control
+save v(vdd) v(nrst) v(bod) v(ready)
+tran 0.1u 455u 0 2u
+let floor = 0.1
+let nrst_share = v(nrst)/max(v(vdd), floor)
+let bod_share = v(bod)/max(v(vdd), floor)
+let ready_share = v(ready)/max(v(vdd), floor)
+let vhalf = 0.5*v(vdd)
+
+* checks: output (0 nrst, 1 bod, 2 ready), window, expected level
+compose output values 0 1 2 0 1 2
+compose from_us values 250 250 250 300 300 435
+compose to_us values 300 300 300 445 445 445
+compose want values 1 0 1 1 0 1
+let errors = 0
+let k = 0
+while k < length(want)
+  let ta = from_us[k]*1u
+  let tb = to_us[k]*1u
+  let which = output[k]
+  let ua = from_us[k]
+  let ub = to_us[k]
+  if output[k] = 0
+    let probe = nrst_share
+  end
+  if output[k] = 1
+    let probe = bod_share
+  end
+  if output[k] = 2
+    let probe = ready_share
+  end
+  let level = 1e99
+  if want[k] > 0.5
+    meas tran level min probe from=$&ta to=$&tb
+    if level < 0.9
+      let errors = errors + 1
+      echo "miss: output $&which below 90% in $&ua to $&ub us"
+    end
+  else
+    meas tran level max probe from=$&ta to=$&tb
+    if level > 0.1
+      let errors = errors + 1
+      echo "miss: output $&which above 10% in $&ua to $&ub us"
+    end
+  end
+  if level > 1e98
+    let errors = errors + 1
+    echo "miss: output $&which not measured in $&ua to $&ub us"
+  end
+  let k = k + 1
+end
+
+echo "errors = $&errors"
+rusage time
+.endc
+.end
