@@ -347,7 +347,9 @@ that the README names.
      - kick bench (INP 0.1 mV past each trip, HYST switched by a source): kick_falling and
        kick_rising at the five corners, margins 4.2 to 13.0 mV and 6.4 to 14.3 mV. Slow pass of the
        thresholds bench written out at tt, ss_cold, ss_cross and ff_cross: one nRST edge each way.
-       Edge-count rows on the thresholds bench and the 10 ms rise (CI), 30 ms rises in make rise30.
+       The slow_pass_* rows (thresholds bench) and slow_rise_* rows (the ramp bench's 10 ms rise)
+       count nRST and BOD edges at the five corners in CI, exactly one each way. make rise30 counts
+       them on 30 ms rises (README).
    * - H3
      - The brown-out latch flips with its enable closed on a 10 ms rise at ff_hot.
      - serious
@@ -357,7 +359,9 @@ that the README names.
        named in doc/failures.rst.
      - tests/cases/latch_flip.sp and latch_flip_paths.sp hold; make latch-charge (in make test),
        960 cases, none flipped. tests/cases/latch_ready.sp still loads the reset latch 1.89 us
-       before READY, on signoff/pending (reset_latch_early_load).
+       before READY, on signoff/pending (reset_latch_early_load). powerup_outputs_low and
+       slow_rise_outputs_low hold nRST and BOD under 10 % of VDD while READY is low, on the
+       thresholds bench's power-up and the 10 ms rise, at the five corners (CI).
    * - H4
      - The model asserts 176 mV late on a 10 us fall.
      - serious for the model
@@ -368,7 +372,8 @@ that the README names.
      - function and wake take up to 653 s and 262 s of one core.
      - moderate
      - See I6.
-     - CPU times in the README from the CI run.
+     - CPU times in the README from the CI run. function_dip stays over 2 minutes at the ff
+       corners, on signoff/pending (bench_cpu_time).
    * - H6
      - Comments that no longer match the devices.
      - minor
@@ -383,8 +388,10 @@ that the README names.
    * - I6
      - CI would not fit 30 minutes with every addition.
      - moderate
-     - function and wake split into short benches, faults aimed at short benches, 30 ms rises a
-       recorded make target.
+     - function split into eight decks and wake into three, every case kept. The locked rows
+       read the decks that keep the names function and wake, and project rows hold the split
+       decks to the same limits. The BOD fault is caught by powerup_outputs_low on the thresholds
+       bench instead of the wake bench. 30 ms rises are a recorded make target (make rise30).
      - CI time and CPU times in the README.
    * - I7
      - A 0.15 us response still misses at 3 sigma.
