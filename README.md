@@ -91,9 +91,11 @@ make plots      # the layout pictures in doc/plots, with KLayout's Python module
 make datasheet-plots # the datasheet's waveform and threshold plots, with gnuplot
 make records    # the model fitted at every corner on a 10 ms ramp and a slow droop, the same on the transistors at tt, VREF over temperature
 make tolerance  # every bench at tt with reltol=1e-4 and a quarter of each maximum step, against the configured set
+make rise30     # 30 ms rises from 0 V at the five corners, with the edges of nRST and BOD counted
+make latch-charge # 10 fC into every latch node with the enables closed, 960 cases (part of make test)
 ```
 
-Magic, netgen and KLayout must be on the PATH as well, and Icarus Verilog (iverilog and vvp) and patch for the model. `make test` runs the model's Icarus bench and the calculation sheet's tests, builds the layout and then runs the drawn blocks' own configurations (signoff/tispor_vref.toml, tispor_sense.toml, tispor_comp.toml, tispor_bias.toml) before the macro's, signoff/tispor.toml.
+Magic, netgen and KLayout must be on the PATH as well, and Icarus Verilog (iverilog and vvp) and patch for the model. `make test` runs the model's Icarus bench, the tests of the calculation sheet, of the model's fall fit, of the edge counter and of the latch charge decks, then the charge decks themselves, builds the layout and then runs the drawn blocks' own configurations (signoff/tispor_vref.toml, tispor_sense.toml, tispor_comp.toml, tispor_bias.toml) before the macro's, signoff/tispor.toml.
 
 ## Layout
 
@@ -117,7 +119,7 @@ doc/layout.rst describes how each drawn block is placed, with its picture. Each 
 
 The block figures come from the blocks' own `signoff run` in the same CI run, on their extracted netlists ("layout"). Each block bench feeds VBP from a diode-connected reference unit carrying the design current (10 nA at 27 C, PTAT), so the row judges that block alone.
 
-The planted faults are in tests/faults. input_finger_swapped.patch puts the gate of one finger of the input pair on INN in the layout script, and LVS catches it. hysteresis_wrong_side.patch and sense_tap_moved.patch change the schematic and the layout script together, so LVS passes under them, and the comparator's comp_hysteresis and the sense's sense_tap_ratio catch them. bod_without_ready.patch changes the output block's schematic so that BOD no longer waits for READY, and ready_no_bod catches it. The model has planted faults of its own in model/faults, which `make model-test` applies to a copy and requires its Icarus bench to report.
+The planted faults are in tests/faults. input_finger_swapped.patch puts the gate of one finger of the input pair on INN in the layout script, and LVS catches it. hysteresis_wrong_side.patch and sense_tap_moved.patch change the schematic and the layout script together, so LVS passes under them, and the comparator's comp_hysteresis and the sense's sense_tap_ratio catch them. bod_without_ready.patch changes the output block's schematic so that BOD no longer waits for READY, and powerup_outputs_low on the thresholds bench's power-up catches it. The model has planted faults of its own in model/faults, which `make model-test` applies to a copy and requires its Icarus bench to report.
 
 ## Model and hand calculation
 
@@ -134,12 +136,18 @@ Each bench of signoff/tispor.toml is a plain ngspice deck on the whole macro. VD
 | bench | stimulus | figures |
 |---|---|---|
 | supply | power-up, 200 us average after READY, then 10 ms of PD high averaged over its last millisecond | iactive_na, ipd_na, tap_ratio |
-| thresholds | power-up, a coarse pass at 2 V/ms between 1.18 and 1.70 V, then a slow pass at 1 mV/ms across each coarse trip only | vfall_v, vrise_v, hyst_mv, tail_vsd_v, tap_ratio, tap_cap_share |
-| ramp | 10 ms rise from 0 V, then 0 to VDD in tramp and back, tramp 10 us or 1 ms | nrst_low_pct, ready_us, vrise_slow_v, tap_release, vassert_v, vtrip_v, assert_delay_us, release_lag_us |
-| wake | power-up with PD high, PD falls, a 100 us PD pulse, PD pulses of 1, 3 and 10 us after READY and 20 us into a wake-up | ready_us from every last PD fall, bod_peak_pct, vbn_ripple_mv |
-| function | power-up, PD pulses of 0.5 to 10 us after READY and during a wake-up, supply steps between 1.98 and 1.71 V in 1 us, a slow droop to 1.15 V, droops to 0.8 and 1.1 V returning 20 mV under the falling threshold, fast dips inside the hysteresis band after a brown-out, dips to 0.5 V on 10 us, 100 us and 1 ms ramps with a PD pulse on the last rise, droops to 1.25 and 1.15 V in power-down | errors |
+| thresholds | power-up, a coarse pass at 2 V/ms between 1.18 and 1.70 V, then a slow pass at 1 mV/ms across each coarse trip only | vfall_v, vrise_v, hyst_mv, tail_vsd_v, tap_ratio, tap_cap_share, edges of nRST and BOD on the slow pass, ready_low_pct on the power-up |
+| ramp | 10 ms rise from 0 V, then 0 to VDD in tramp and back, tramp 10 us or 1 ms | nrst_low_pct, ready_us, vrise_slow_v, tap_release, vassert_v, vtrip_v, assert_delay_us, release_lag_us, edges of nRST and BOD and ready_low_pct on the 10 ms rise |
+| fall | power-up, then VDD from vdd to 0 V in 10 us, the fall read on a 10 ns grid | vassert_v, vtrip_v, assert_delay_us |
+| kick | current reference, threshold reference, comparator and output block with HYST driven by a source: the trips found on slow input ramps, then INP held 0.1 mV past each trip while HYST switches | schmitt_cmp_mv, kick_fall_mv, kick_rise_mv, margin_fall_mv, margin_rise_mv, spike_fall_mv, spike_rise_mv |
+| wake | power-up with PD high, PD falls, a 100 us PD pulse, a 1 us pulse 20 us into a wake-up | ready_us from every last PD fall, bod_peak_pct, vbn_ripple_mv |
+| wake_pulses, wake_restart | the other PD pulses of the wake-up cases: 10 and 3 us pulses 20 us into a wake-up, 1, 3 and 10 us pulses after READY | ready_us, bod_peak_pct |
+| function | power-up, 100 us and 0.5 us PD pulses, supply steps between 1.98 and 1.71 V in 1 us | errors |
+| function_restart, function_power_down, function_brownout, function_droop, function_dip_fast, function_dip, function_dip_slow | the other function cases, one group a deck: PD pulses during a wake-up and in power-down, droops to 1.25 and 1.15 V in power-down, fast dips inside the hysteresis band after a brown-out, a slow droop to 1.15 V, droops to 0.8 and 1.1 V returning 20 mV under the falling threshold, dips to 0.5 V on 10 us, 100 us and 1 ms ramps | errors |
 | powerup | power-up, droop to 1.55 V, brown-out to 1.25 V, recovery | events of nRST, BOD and READY |
-| model | a command (scripts/model_bench.tcl): four block decks at the corner, the fitted model in Icarus on a slow fall, and the macro on the thresholds bench's slow fall with its coarse pass turned at 0.6 V | vfall_error_mv, vfall_model_v, vfall_macro_v, the fitted parameters |
+| model | a command (scripts/model_bench.tcl): block decks at the corner, the whole macro on the 10 us fall and the thresholds bench's slow fall, the fitted model in Icarus on both | vfall_error_mv, vassert_error_mv, the fitted parameters |
+
+Edges are counted by scripts/edges.tcl, which the thresholds and ramp benches run after ngspice on the tables they write, at every saved point, so a release, re-assertion and release within a step is not hidden by a last-crossing measure. The locked rows read the function and wake decks. The decks split from them are held to the same limits by project rows of the same name.
 
 The function bench captures the falling threshold of its own run on the slow droop (the supply is tracked until nRST falls) and places the returns of its deep droops and the hysteresis-band case relative to that capture, so each corner and sample is tested just below its own threshold. In ramp, the rising threshold is the slow rise's last release before the hold, and the slow rise itself counts in nrst_low_pct from 0.8 V up to it. vtrip_v is the VDD at which the comparator input changes sign on the 10 us fall, and assert_delay_us the time from there to nRST.
 
@@ -204,4 +212,4 @@ With the coefficient the falling threshold moves 20.5 mV up at 70 C and 9.6 mV d
 
 ## Records
 
-doc/design_review.rst is the review table, with each finding of the plan's reviews and of the drawn core, its fix as built and the run that covers it. doc/layout.rst describes the drawn blocks. doc/failures.rst keeps every design failure met, with its cause and fix. tests/cases holds three small decks: res_false_point.sp starts the current reference with its resistor top at 1000 V and shows that it returns, latch_flip.sp takes the latches through the coarse reset release, where they flip at 10 us steps and hold at 2 us, and run_detector_trip.sp prints the run detector's rising and falling trips as a share of the running unit current. tests/faults holds the planted faults, each a patch that signoff applies to a copy.
+doc/design_review.rst is the review table, with each finding of the plan's reviews and of the drawn core, its fix as built and the run that covers it. doc/layout.rst describes the drawn blocks. doc/failures.rst keeps every design failure met, with its cause and fix. tests/cases holds the project's own test inputs. res_false_point.sp starts the current reference with its resistor top at 1000 V and shows that it returns. run_detector_trip.sp prints the run detector's rising and falling trips as a share of the running unit current. latch_flip.sp and latch_flip_paths.sp repeat the brown-out latch flip of a 10 ms rise at ff_hot (a rejected 2 us step whose retry starts from the loaded state, doc/failures.rst), which the latch as built no longer shows. latch_ready.sp loads the reset latch 1.89 us before READY by the same mechanism and is a miss that is kept, listed on signoff/pending (reset_latch_early_load) and not run by CI. model_fit/ holds the fall fit's known, garbled and missing inputs. tests/faults holds the planted faults, each a patch that signoff applies to a copy.
