@@ -199,6 +199,16 @@ The tables come from one `make records` run of 14 min on one core at commit dcd4
 | nRST falls, BOD rises, droop | 1.4046 | 1.4078 | -3.2 | 42.413 | 42.164 |
 | nRST rises, BOD falls, return | 1.4742 | 1.4798 | -5.6 | 86.936 | 87.371 |
 
+`make rise30` runs the ramp bench's slow rise stretched to 30 ms from 0 V at the five corners (`signoff sim ... ramp --at t1=30m --at tramp=10u`, core extracted) and counts the crossings of nRST and BOD through half of VDD at every saved point. On the netlists of this revision each 30 ms rise took 89 to 184 s of analysis:
+
+| corner | nRST rises | nRST falls | BOD rises | BOD falls | nRST or BOD while READY is low (% of VDD) |
+|---|---|---|---|---|---|
+| tt | 1 | 0 | 1 | 1 | 3.73 |
+| ss_cold | 1 | 0 | 1 | 1 | 3.89 |
+| ff_hot | 1 | 0 | 1 | 1 | 2.06 |
+| ss_cross | 1 | 0 | 1 | 1 | 3.89 |
+| ff_cross | 1 | 0 | 1 | 1 | 1.88 |
+
 The kit's res_xhigh_po computes its body resistance from an expression, and ngspice then drops the model's temperature coefficient, so the simulated reference current is PTAT: it rises by 1.145 from 27 to 70 C, against 1.143 for absolute temperature. The sensitivity run scales the length of all 20 res_xhigh_po segments (loop and run detector) by 1 + tc1 (T - 27 C) with tc1 = -2.5e-3 per kelvin, the coefficient that the design's budget assumes. The kit's model card gives it as an expression, which was not evaluated here.
 
 | temperature (C), schematic, tt | reference current (nA) | VREF (V) | falling threshold (V) | with tc1: current (nA) | VREF (V) | falling threshold (V) |
