@@ -9,6 +9,9 @@ RUN := build/signoff/tispor.sim.powerup/spec/powerup/tt/run.log
 IVERILOG := iverilog -g2012 -Wall -Imodel
 MODEL_FLAGS :=
 
+# ngspice runs at once in the latch charge decks
+LATCH_JOBS := 8
+
 # the model bench runs without the kit
 ifneq ($(filter-out model-test calc-test edges-test clean,$(or $(MAKECMDGOALS),all)),)
 ifndef PDK_ROOT
@@ -159,7 +162,7 @@ records-reference:
 .PHONY: latch-charge
 latch-charge:
 	tclsh tests/scripts/latch_charge.test
-	tclsh scripts/latch_charge.tcl
+	tclsh scripts/latch_charge.tcl -jobs $(LATCH_JOBS)
 
 # 30 ms rises from 0 V on the ramp bench at the five corners, two runs at a time, outside CI
 # signoff's exit status is printed and not judged, because the rows of the ramp bench may fail on

@@ -3,20 +3,21 @@ tispor fast fall
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * power-up, then vdd to 0 in 10 us, as on the ramp bench's fast fall
+* The run ends once VDD is under 0.95 V, below every assertion that the row accepts.
 .param tfall=10u
 .param t1=100u t2=400u t3={t2+tfall}
+.param tgrid={t2+tfall*(vdd-1.65)/vdd}
 .csparam t2={t2}
-.csparam t3={t3}
-.csparam tstop={t3+2u}
+.csparam tstop={t2+tfall*(vdd-0.95)/vdd}
 Vsup sup 0 pwl(0 0 {t1} {vdd} {t2} {vdd} {t3} 0 {t3+2u} 0)
 Rsup sup vdd 10
 Vpd pd_src 0 0
 Rpd pd_src pd 1k
 
-* 10 ns grid over the fall
+* 10 ns grid from VDD = 1.65 V
 * Every corner of this repeated waveform is a breakpoint, so the solver takes a point at least
-* every 5 ns from the start of the fall and the crossings are read without long interpolation.
-Vgrid grid 0 pwl(0 0 5n 1m 10n 0) td={t2} r=0
+* every 5 ns and the crossings are read without long interpolation.
+Vgrid grid 0 pwl(0 0 5n 1m 10n 0) td={tgrid} r=0
 Rgrid grid 0 1g
 
 Xdut vdd 0 pd nrst bod ready tispor

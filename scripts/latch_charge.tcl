@@ -267,13 +267,14 @@ proc latch_charge::judge {samples} {
     return $cases
 }
 
-# at most two ngspice runs at once
+# at most jobs ngspice runs at once
 proc latch_charge::run_decks {decks} {
+    variable jobs
     variable running 0
     variable finished {}
     set queue $decks
     while {[llength $queue] > 0 || $running > 0} {
-        while {$running < 2 && [llength $queue] > 0} {
+        while {$running < $jobs && [llength $queue] > 0} {
             set deck [lindex $queue 0]
             set queue [lrange $queue 1 end]
             set folder [file dirname $deck]
@@ -365,6 +366,14 @@ proc latch_charge::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set latch_charge::jobs 2
+    if {[lindex $argv 0] eq "-jobs"} {
+        set latch_charge::jobs [lindex $argv 1]
+        if {![string is integer -strict $latch_charge::jobs] || $latch_charge::jobs < 1} {
+            puts stderr "latch_charge: -jobs takes a positive count"
+            exit 1
+        }
+    }
     if {[catch {latch_charge::main} message]} {
         puts stderr "latch_charge: $message"
         exit 1
