@@ -88,7 +88,9 @@ gate, source and drain on ``tail``. The script wires the pair from one list, ``s
 gives each finger's gate and drain. The tail and hysteresis units are one 20-finger device in one
 diffusion, ordered XMT1 XMT2 XMH XMT3 XMT4, so every unit has the same finger pattern. The load
 mirror XML1 and XML2 sit side by side under the pair in one ring. The quarter-width copies XSD and
-XBSD each have an n-well and ring of their own, tied to their sources. Routing runs on metal2
+XBSD each have an n-well and ring of their own, tied to their sources. The three quarter units of
+the fall feed-forward (XBL1 to XBL3) are one three-finger device beside the boost mirror, and the
+kick device XKC sits beside the power-down clamp XMC, both of whose drains are on OUT. Routing runs on metal2
 lanes in channels between the rows. The lanes of HYST and hyst_b are kept away from INP and from
 the mirror gate (``diode``), because the swing of those two nets coupled into the inputs and
 flipped the decision back at the rising trip (doc/failures.rst).

@@ -19,7 +19,7 @@ The outputs are full-swing CMOS drivers. Every bench loads each output with 50 f
 
 ## Operation
 
-The coarse reset clears both output latches while VDD is below about 0.94 V (the design value of the coarse reset's schematic at tt, which no row measures). Above it, the current reference starts once PD is low, and the run detector raises RUN when the reference carries its running current. The READY timer then counts, and READY rises when it expires. While READY is high the comparator's decision reaches the output latches, so nRST follows the supply with the hysteresis of the comparator and BOD is its inverse. While READY is low both latches hold.
+The coarse reset clears both output latches while VDD is below about 0.94 V (the design value of the coarse reset's schematic at tt, which no row measures). Above it, the current reference starts once PD is low, and the run detector raises RUN when the reference carries its running current. The READY timer then counts, and READY rises when it expires. While READY is high the comparator's decision reaches the output latches, so nRST follows the supply with the hysteresis of the comparator and BOD is its inverse. While READY is low the reset latch holds its state and the brown-out latch is held low, so BOD is never high without READY.
 
 | state | condition | nRST | BOD | READY |
 |---|---|---|---|---|
@@ -179,4 +179,4 @@ The CI run of main at commit 484e502 ended SIGNOFF PASS on every configuration, 
 | schematic_misses | the schematic of this revision is not simulated at every corner |
 | latch_flip_cause | two extracted-core runs showed a latch change state with its enable closed, and the cause is not named (Design failures, Latches flipping with their enables closed) |
 
-No row judges BOD during a power-up (ready_no_bod covers wake-ups only), so the early BOD on the 10 ms rise described under Operation is not covered by a limit.
+The project rows powerup_outputs_low (thresholds bench) and slow_rise_outputs_low (the ramp bench's 10 ms rise) hold nRST and BOD under 10 % of VDD while READY is low during a power-up at every corner.
