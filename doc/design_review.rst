@@ -380,7 +380,7 @@ that the README names.
      - tispor_timer's XMD and tispor_output's gain stack comments corrected.
      - Read against the netlists.
    * - I5
-     - The latch and chatter fixes could not be verified as written.
+     - The latch and chatter fixes as planned had no check that could show them.
      - serious
      - Both stated as circuit properties with numbers: the critical-charge decks for the latches
        and the kick bench for the hysteresis switch.
