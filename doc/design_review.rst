@@ -154,7 +154,7 @@ that the README names.
        while good, and a quarter unit fed forward into the reset side while good.
      - reset_hold met at the five corners. ramp prints the boost current where the comparator input
        changes sign on the 10 us fall (iboost_na, 174 nA at tt) and nRST asserts 0.21 to 0.42 us
-       after the static threshold. The 0.15 us aimed at is missed and on the pending list.
+       after the static threshold. The 0.15 us aimed at was missed, and H1 below took it up.
    * - F2
      - The tap reads high after the comparator starts, so nRST is released about 90 mV early on
        slow rises.
@@ -291,8 +291,8 @@ that the README names.
      - lvt devices narrowed to 0.9 um (trip about 18 mV higher) and the VREF hold capacitor raised
        to 1.5 pF. With 1 pF or 1.25 pF the fall missed at ff_hot and ff_cross.
      - reset_hold with the core extracted, nRST low at 1.208 V (ff_hot) and 1.197 V (ff_cross) on
-       the 10 us fall in a run of every bench at the five corners. Met, with the margin on
-       signoff/pending (fall_response).
+       the 10 us fall in a run of every bench at the five corners. Met, with the margin taken up
+       by H1 below.
    * - L7
      - After a wake-up at ss_cross the loop and VREF settle as slowly as the timer, so BOD pulses at
        READY.

@@ -441,8 +441,9 @@ the output block alone, driven by the waveforms of the failing run, held with th
 options. A reduced deck at ff_hot with only the 1 ms dip and rise held too, and the function bench
 at ff_hot on the present revision shows no flip.
 
-**Fix.** None. The options were not changed for these two runs, and the item is on
-signoff/pending (latch_flip_cause).
+**Fix.** None at the time. The options were not changed for these two runs. The mechanism was
+named later, and the brown-out latch changed, in "Brown-out latch loaded by a rejected step"
+below.
 
 Late assertion on a 10 us fall at ff_cross
 ------------------------------------------

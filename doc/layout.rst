@@ -36,7 +36,7 @@ extracted (capacitance only).
    * - tispor_comp
      - 108 x 39
      - 4,231
-     - 378
+     - 386
      - comp_offset, comp_hysteresis
    * - tispor_bias
      - 104 x 134

@@ -2,7 +2,7 @@
 
 tispor is a power-on reset and brown-out monitor hard macro in SKY130 for a 1.8 V always-on rail. It holds nRST low while VDD is too low for the always-on logic, raises BOD when the rail browns out while the monitor is settled, and raises READY once it has settled after power-up or wake-up. A self-biased beta-multiplier reference in weak inversion sets every current, so the macro draws about 120 nA while it watches the rail. The threshold is a third of VDD, taken from a stack of three diode-connected PMOS, compared with the gate-source voltage of a diode-connected nfet_01v8_lvt fed by the PTAT reference current. A fall-rate boost from a MIM capacitor on VDD speeds the comparator while the supply falls fast.
 
-The circuit is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_xhigh_po and cap_mim_m3_1. The matching-critical core (current reference, threshold reference, comparator and supply sense) is drawn in Magic from Tcl scripts in layout/, is DRC and LVS clean, and every row of the macro is simulated with those four blocks extracted, at the five corners of the lock (tt, ss_cold, ff_hot, ss_cross, ff_cross) and over 30 mismatch samples at tt. The coarse reset, timer, output block and top assembly are not drawn yet. With the core extracted every locked row is met, and signoff run ends SIGNOFF PASS on every configuration.
+The circuit is hand-written SPICE on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_xhigh_po and cap_mim_m3_1. The matching-critical core (current reference, threshold reference, comparator and supply sense) is drawn in Magic from Tcl scripts in layout/, is DRC and LVS clean, and every row of the macro is simulated with those four blocks extracted, at the five corners of the lock (tt, ss_cold, ff_hot, ss_cross, ff_cross), over 30 mismatch samples at tt and over 12 at ff_cross, ff_hot and ss_cross. The coarse reset, timer, output block and top assembly are not drawn yet. With the core extracted every locked row is met, and signoff run ends SIGNOFF PASS on every configuration.
 
 ## Block diagram
 
@@ -42,39 +42,73 @@ VBP also biases the comparator and the output stage, and PD reaches every block 
 
 | row | limit | unit | netlist | tt | ss_cold | ff_hot | ss_cross | ff_cross |
 |---|---|---|---|---|---|---|---|---|
-| active_current | at most 250 | nA | core extracted | 118.72 |  |  |  |  |
-| active_current_stretch | at most 120 (stretch) | nA | core extracted | 118.72 |  |  |  |  |
-| powerdown_current | at most 20 | nA | core extracted | 0.085172 |  |  |  |  |
-| falling_threshold | at least 1.20 at most 1.58 | V | core extracted | 1.406 | 1.4937 | 1.3108 | 1.5393 | 1.2577 |
-| falling_threshold_mismatch | at least 1.20 at most 1.58 | V | core extracted | 1.3849 to 1.437 (30) |  |  |  |  |
-| falling_threshold_stretch | at least 1.30 at most 1.52 (stretch) | V | core extracted | 1.406 | 1.4937 | 1.3108 | 1.5393 | 1.2577 |
-| rising_threshold | at most 1.67 | V | core extracted | 1.4746 | 1.5611 | 1.3831 | 1.6092 | 1.3278 |
-| rising_threshold_mismatch | at most 1.67 | V | core extracted | 1.452 to 1.507 (30) |  |  |  |  |
-| hysteresis | at least 30 at most 90 | mV | core extracted | 68.646 | 67.399 | 72.296 | 69.871 | 70.085 |
-| reset_hold | at most 10 | % | core extracted | 0.00025436 to 0.00067017 (2) | 0.0001726 to 0.0009847 (2) | 0.00033876 to 0.00050679 (2) | 0.0001725 to 0.00098422 (2) | 0.00034453 to 0.00038692 (2) |
-| startup | at most 100 | us | core extracted | 0 to 47.94 (2) | 0 to 76.66 (2) | 0 to 28.08 (2) | 0 to 51.63 (2) | 0 to 51.08 (2) |
-| ready_time | at most 100 | us | core extracted | 50.88 to 51.199 (7) | 79.918 to 80.238 (7) | 30.951 to 31.143 (7) | 54.288 to 54.891 (7) | 54.147 to 54.46 (7) |
-| ready_no_bod | at most 10 | % | core extracted | 0.00056048 to 0.0012842 (8) | 0.00039908 to 0.00093386 (7) | 0.00085414 to 0.0017573 (8) | 0.00039784 to 0.0010496 (7) | 0.00061258 to 0.0017191 (8) |
-| reference_stability | at most 1 | mV | core extracted | 0.496 | 0.065497 | 0.035705 | 0.043012 | 0.61105 |
+| active_current | at most 250 | nA | core extracted | 119.25 |  |  |  |  |
+| active_current_stretch | at most 120 (stretch) | nA | core extracted | 119.25 |  |  |  |  |
+| powerdown_current | at most 20 | nA | core extracted | 0.085347 |  |  |  |  |
+| falling_threshold | at least 1.20 at most 1.58 | V | core extracted | 1.4091 | 1.4971 | 1.3137 | 1.543 | 1.2606 |
+| falling_threshold_mismatch | at least 1.20 at most 1.58 | V | core extracted | 1.3853 to 1.4315 (30) |  |  |  |  |
+| falling_threshold_stretch | at least 1.30 at most 1.52 (stretch) | V | core extracted | 1.4091 | 1.4971 | 1.3137 | 1.543 | 1.2606 |
+| rising_threshold | at most 1.67 | V | core extracted | 1.4747 | 1.561 | 1.3831 | 1.6092 | 1.3278 |
+| rising_threshold_mismatch | at most 1.67 | V | core extracted | 1.4514 to 1.4943 (30) |  |  |  |  |
+| hysteresis | at least 30 at most 90 | mV | core extracted | 65.591 | 63.859 | 69.352 | 66.195 | 67.208 |
+| reset_hold | at most 10 | % | core extracted | 0.00022551 to 0.00066016 (2) | 0.00019341 to 0.00097833 (2) | 0.00028604 to 0.00050573 (2) | 0.00015578 to 0.0009825 (2) | 0.00027012 to 0.000387 (2) |
+| startup | at most 100 | us | core extracted | 0 to 47.94 (2) | 0 to 76.66 (2) | 0 to 28.08 (2) | 0 to 51.64 (2) | 0 to 51.08 (2) |
+| ready_time | at most 100 | us | core extracted | 50.879 to 51.198 (2) | 79.931 to 80.239 (2) | 30.952 to 31.143 (2) | 54.288 to 54.722 (2) | 54.146 to 54.459 (2) |
+| ready_no_bod | at most 10 | % | core extracted | 0.0005601 to 0.0016739 (3) | 0.0003985 to 0.0015681 (3) | 0.00085715 to 0.0018884 (3) | 0.00039738 to 0.0012665 (3) | 0.00061182 to 0.0020308 (3) |
+| reference_stability | at most 1 | mV | core extracted | 0.48773 | 0.070337 | 0.032676 | 0.042561 | 0.591 |
 | function_typical | at most 0 |  | core extracted | 0 |  |  |  |  |
 | function | at most 0 |  | core extracted | 0 | 0 | 0 | 0 | 0 |
-| release_fast_ramp | at most 1 | us | core extracted | 0 | 0 | 0 | 0 | 0 |
-| tap_ratio | at least 0.32 at most 0.35 |  | core extracted | 0.33332 | 0.3324 | 0.33331 | 0.33049 | 0.33332 |
-| model_agreement | at most 15 | mV | model against core extracted | 1.34 | 1.97 | 3 | 0.97 | 0.14 |
+| model_agreement | at most 15 | mV | core extracted | 0.04 | 1.01 | 0.52 | 0.32 | 0.1 |
+| release_fast_ramp | at most 1 | us | core extracted | 0.01 | 0 | 0 | 0 | 0 |
+| tap_ratio | at least 0.32 at most 0.35 |  | core extracted | 0.33332 | 0.33247 | 0.33331 | 0.33056 | 0.33332 |
+| model_fast_fall | at most 20 | mV | core extracted | 0.03 | 1.013 | 0.597 | 0.248 | 0.146 |
+| function_restart | at most 0 |  | core extracted | 0 | 0 | 0 | 0 | 0 |
+| function_power_down | at most 0 |  | core extracted | 0 | 0 | 0 | 0 | 0 |
+| function_brownout | at most 0 |  | core extracted | 0 | 0 | 0 | 0 | 0 |
+| function_droop | at most 0 |  | core extracted | 0 | 0 | 0 | 0 | 0 |
+| function_dip_fast | at most 0 |  | core extracted | 0 | 0 | 0 | 0 | 0 |
+| function_dip | at most 0 |  | core extracted | 0 | 0 | 0 | 0 | 0 |
+| function_dip_slow | at most 0 |  | core extracted | 0 | 0 | 0 | 0 | 0 |
+| ready_time_pulses | at most 100 | us | core extracted | 50.953 to 50.997 (3) | 79.965 to 80.062 (3) | 30.996 to 31.039 (3) | 54.835 to 54.869 (3) | 54.221 to 54.3 (3) |
+| ready_no_bod_pulses | at most 10 | % | core extracted | 0.00056012 to 0.0016433 (4) | 0.00039849 to 0.0016061 (4) | 0.00085711 to 0.0016582 (4) | 0.00039733 to 0.0016026 (4) | 0.00061176 to 0.0024245 (4) |
+| ready_time_restart | at most 100 | us | core extracted | 50.945 to 51.017 (2) | 79.896 to 80.106 (2) | 30.996 to 31.057 (2) | 54.802 to 54.906 (2) | 54.234 to 54.306 (2) |
+| ready_no_bod_restart | at most 10 | % | core extracted | 0.00056012 to 0.0016473 (3) | 0.00039866 to 0.0015654 (3) | 0.00085698 to 0.0017074 (3) | 0.00039766 to 0.0015512 (3) | 0.00061211 to 0.0022367 (3) |
+| slow_pass_nrst_falls | at least 1 at most 1 |  | core extracted | 1 | 1 | 1 | 1 | 1 |
+| slow_pass_nrst_rises | at least 1 at most 1 |  | core extracted | 1 | 1 | 1 | 1 | 1 |
+| slow_pass_bod_rises | at least 1 at most 1 |  | core extracted | 1 | 1 | 1 | 1 | 1 |
+| slow_pass_bod_falls | at least 1 at most 1 |  | core extracted | 1 | 1 | 1 | 1 | 1 |
+| powerup_outputs_low | at most 10 | % | core extracted | 3.741 | 3.8538 | 3.8674 | 3.861 | 3.8726 |
+| slow_rise_nrst_rises | at least 1 at most 1 |  | core extracted | 1 | 1 | 1 | 1 | 1 |
+| slow_rise_nrst_falls | at least 0 at most 0 |  | core extracted | 0 | 0 | 0 | 0 | 0 |
+| slow_rise_bod_rises | at least 1 at most 1 |  | core extracted | 1 | 1 | 1 | 1 | 1 |
+| slow_rise_bod_falls | at least 1 at most 1 |  | core extracted | 1 | 1 | 1 | 1 | 1 |
+| slow_rise_outputs_low | at most 10 | % | core extracted | 3.7333 | 3.8818 | 3.6484 | 3.8818 | 3.4415 |
+| fast_fall_assert | at least 1.215 | V | core extracted |  |  | 1.2319 to 1.2792 (12) |  | 1.2214 to 1.2632 (12) |
+| kick_falling | at least 0 | mV | core extracted | 7.6266 | 4.0562 | 12.926 | 3.9071 | 5.9772 |
+| kick_rising | at least 0 | mV | core extracted | 10.943 | 9.526 | 14.117 | 6.2551 | 13.214 |
+| falling_threshold_ss_cross_samples | at least 1.2 at most 1.58 | V | core extracted |  |  |  | 1.5187 to 1.5525 (12) |  |
+| rising_threshold_ss_cross_samples | at most 1.67 | V | core extracted |  |  |  | 1.5857 to 1.6203 (12) |  |
 
-The table is printed by `tclsh scripts/results.tcl "core extracted=CI_CSV"` from the values.csv that `signoff run signoff/tispor.toml` left in `.ci/run` on a clean clone of main at commit 484e502, with the current reference, threshold reference, comparator and sense extracted (capacitance only) and the coarse reset, timer and output block from their schematic. model_agreement compares the model, fitted at each corner from block simulations on that netlist, with the macro's slow fall. A count in parentheses is the number of values behind a range (ramp times, wake-ups or mismatch samples). release_fast_ramp and tap_ratio are project rows of signoff/tispor.toml. The schematic of this revision has not been simulated, so the table has no schematic lines.
+The table is printed by `tclsh scripts/results.tcl "core extracted=CI_CSV"` from the values.csv that `signoff run signoff/tispor.toml` left in `.ci/run` on a clean clone of main at commit ee0474a, with the current reference, threshold reference, comparator and sense extracted (capacitance only) and the coarse reset, timer and output block from their schematic. model_agreement and model_fast_fall compare the model, fitted at each corner on that netlist, with the macro's slow fall and its 10 us fall. A count in parentheses is the number of values behind a range (ramp times, wake-ups or mismatch samples). The rows after tap_ratio, and release_fast_ramp and tap_ratio themselves, are project rows of signoff/tispor.toml. The commits after ee0474a change only documents, the pending list and the comparator's layout picture.
 
-Every locked row is met at the five corners and over the 30 tt samples with the core extracted, and that CI run ended SIGNOFF PASS on every configuration, with the four planted faults of the drawn blocks and the two of the macro (BOD without READY, and the sense tap moved, which the model's row catches) all caught. The items of signoff/pending that remain are the project's own. The active current at tt, 118.7 nA, is within 1.3 nA of the stretch row's 120 nA, because the run detector's chain now carries about half a unit current instead of a quarter. The changes that brought ready_no_bod, function and release_fast_ramp into their limits (a faster run detector, the VBN riser kept away from VBP and VDD, XC3 at 21.85 um) and the trials before them are in doc/failures.rst.
+Every locked row and every project row is met at the five corners and over their samples with the core extracted, and that CI run ended SIGNOFF PASS on every configuration, with the four planted faults of the drawn blocks and the two of the macro (BOD without READY, caught by powerup_outputs_low, and the sense tap moved, which the model's row catches) all caught. It took 34 min 9 s on eight cores, over the 30 minutes aimed at, which is on signoff/pending with the benches that still take more than 2 minutes of one core. On the 10 us fall the 12 samples at ff_cross assert at a mean of 1.2483 V with a sigma of 13.1 mV, and at ff_hot at 1.2619 V with 14.6 mV. The changes of this revision (three quarters of fall feed-forward, the hyst_b kick onto CMP, the brown-out latch held low while its enable is closed and 53 fF on each reset latch node) and their causes are in doc/failures.rst, and doc/design_review.rst maps each finding to its rows.
+
+The schematic of this revision was run once with every bench at the five corners (`signoff sim signoff/tispor.toml BENCH --schematic --samples 0`). It meets every row but reset_hold on the 1 ms rise at tt, ff_hot and ff_cross, listed with its cause on signoff/pending (schematic_misses).
 
 | further run, core extracted | tt | ss_cold | ff_hot | ss_cross | ff_cross |
 |---|---|---|---|---|---|
-| VDD at nRST assertion, 10 us fall (V) | 1.350 | 1.419 | 1.208 | 1.454 | 1.197 |
-| VDD at nRST assertion, 1 ms fall (V) | 1.386 | 1.472 | 1.292 | 1.527 | 1.238 |
-| boost diode current at the trip, 10 us fall (nA) | 170 | 58 | 171 | 22 | 182 |
-| rising threshold on the 10 ms rise (V) | 1.4822 | 1.5640 | 1.3891 | 1.6218 | 1.3346 |
-| tap ratio at that release | 0.3329 | 0.3338 | 0.3328 | 0.3319 | 0.3327 |
+| VDD at nRST assertion, 10 us fall (V) | 1.386 | 1.436 | 1.267 | 1.454 | 1.248 |
+| VDD at the comparator input's crossing, 10 us fall (V) | 1.368 | 1.488 | 1.247 | 1.539 | 1.231 |
+| VDD at nRST assertion, 1 ms fall (V) | 1.393 | 1.480 | 1.298 | 1.533 | 1.245 |
+| boost diode current at the trip, 10 us fall (nA) | 169 | 56 | 173 | 19 | 180 |
+| rising threshold on the 10 ms rise (V) | 1.4807 | 1.5637 | 1.3898 | 1.6213 | 1.3346 |
+| tap ratio at that release | 0.3329 | 0.3337 | 0.3329 | 0.3317 | 0.3327 |
+| kick bench: schmitt hysteresis referred to CMP (mV) | 5.27 | 7.22 | 3.15 | 5.37 | 4.22 |
+| CMP pushed back towards good after a falling trip (mV) | -2.35 | 3.17 | -9.78 | 1.47 | -1.76 |
+| CMP pushed back towards bad after a rising trip (mV) | -5.67 | -2.30 | -10.97 | -0.88 | -9.00 |
+| spike towards the old decision within 10 ns, falling / rising trip (mV) | 5.0 / 1.4 | 6.8 / 2.9 | 4.0 / 0 | 8.3 / 10.4 | 4.3 / 0 |
 
-The further runs are the ramp bench's printed figures in the same CI run. The bench reads VDD on a 0.1 us output grid, so the assertion voltages on the 10 us fall are quantised to about 18 to 20 mV.
+The further runs are the ramp and kick benches' printed figures in the same CI run. The ramp bench reads VDD on a 0.1 us output grid, so its assertion voltages on the 10 us fall are quantised to about 18 to 20 mV, and the fall bench's 10 ns grid gives the sampled figures above. A negative push is towards the new decision. The spikes last while HYST has switched and hyst_b has not, and no edge count of the thresholds bench or of the 10 ms and 30 ms rises shows a second crossing.
 
 ## Use
 
@@ -113,11 +147,11 @@ doc/layout.rst describes how each drawn block is placed, with its picture. Each 
 |---|---|---|---|---|---|---|---|---|
 | reference_current | at least 7 at most 14 | nA | layout | 10.001 | 7.8898 | 13.577 | 10.738 | 9.8139 |
 | vref | at least 0.400 at most 0.527 | V | layout | 0.46836 | 0.50335 | 0.42781 | 0.50335 | 0.42769 |
-| comp_offset | at least -5 at most 5 | mV | layout | 1.8175 | 2.4075 | 1.5275 | 2.4075 | 1.5175 |
-| comp_hysteresis | at least 10 at most 30 | mV | layout | 22.65 | 22.461 | 23.569 | 22.46 | 23.59 |
+| comp_offset | at least -5 at most 5 | mV | layout | 2.8675 | 3.5425 | 2.5025 | 3.5975 | 2.4775 |
+| comp_hysteresis | at least 10 at most 30 | mV | layout | 21.6 | 21.325 | 22.596 | 21.27 | 22.634 |
 | sense_tap_ratio | at least 0.32 at most 0.35 |  | layout | 0.33333 | 0.33333 | 0.33331 | 0.33333 | 0.33332 |
 
-The block figures come from the blocks' own `signoff run` in the same CI run, on their extracted netlists ("layout"). Each block bench feeds VBP from a diode-connected reference unit carrying the design current (10 nA at 27 C, PTAT), so the row judges that block alone.
+The block figures come from the blocks' own `signoff run` in the same CI run, on their extracted netlists ("layout"). The comparator's offset rose by about 1 mV with the three quarters of fall feed-forward, whose rest current flows into the reset side while the decision is good. Each block bench feeds VBP from a diode-connected reference unit carrying the design current (10 nA at 27 C, PTAT), so the row judges that block alone.
 
 The planted faults are in tests/faults. input_finger_swapped.patch puts the gate of one finger of the input pair on INN in the layout script, and LVS catches it. hysteresis_wrong_side.patch and sense_tap_moved.patch change the schematic and the layout script together, so LVS passes under them, and the comparator's comp_hysteresis and the sense's sense_tap_ratio catch them. bod_without_ready.patch changes the output block's schematic so that BOD no longer waits for READY, and powerup_outputs_low on the thresholds bench's power-up catches it. The model has planted faults of its own in model/faults, which `make model-test` applies to a copy and requires its Icarus bench to report.
 
@@ -165,18 +199,28 @@ On that revision `make tolerance` reran every bench at tt with reltol=1e-4 and a
 
 ### CPU time
 
-Analysis time that ngspice reports for one run (one thread), printed by `tclsh scripts/cputime.tcl build/signoff/tispor` from the run logs of `.ci/run` on a clean clone of the commit named under Results, with the core extracted and eight runs sharing eight cores. ramp gives the mean of its two ramp times with the longer in parentheses, thresholds at tt the mean over the nominal run and 30 samples, and wake the mean of the nominal run and the rerun under the planted BOD fault, with the longer in parentheses.
+Analysis time that ngspice reports for one run (one thread), printed by `tclsh scripts/cputime.tcl build/signoff/tispor` from the run logs of `.ci/run` on a clean clone of commit ee0474a, with the core extracted and eight runs sharing eight cores. A cell with several runs gives their mean, with the count and the longest. thresholds counts the rerun under the planted BOD fault, and ramp its two ramp times.
 
 | bench | tt | ss_cold | ff_hot | ss_cross | ff_cross |
 |---|---|---|---|---|---|
-| supply | 39.7 | 39.6 | 39.6 | 44.2 | 43.6 |
-| thresholds | 31.0 (31 runs, longest 49.4) | 33.5 | 21.7 | 32.1 | 28.3 |
-| ramp | 73.3 (75.2) | 72.9 (74.5) | 71.9 (72.8) | 75.4 (76.3) | 74.0 (76.8) |
-| wake | 243.3 (259.6) | 227.4 (245.1) | 248.3 (261.9) | 238.9 (257.7) | 224.0 (225.2) |
-| function | 394.0 | 390.7 | 652.5 | 393.3 | 541.5 |
-| model, macro slow fall | 50.8 | 42.0 | 25.0 | 29.1 | 31.4 |
+| fall |  |  | 50.2 (12 runs, longest 60.3) |  | 52.6 (12 runs, longest 66.9) |
+| function | 119.5 | 107.0 | 134.2 | 161.2 | 133.0 |
+| function_brownout | 132.7 | 146.1 | 129.8 | 116.0 | 126.8 |
+| function_dip | 59.1 | 73.5 | 228.1 | 58.9 | 143.9 |
+| function_dip_fast | 61.1 | 73.3 | 76.5 | 71.5 | 113.0 |
+| function_dip_slow | 74.6 | 59.5 | 120.3 | 61.6 | 99.1 |
+| function_droop | 129.6 | 95.5 | 73.4 | 79.5 | 71.9 |
+| function_power_down | 136.7 | 139.6 | 134.7 | 149.5 | 153.8 |
+| function_restart | 137.0 | 129.0 | 111.3 | 141.9 | 115.8 |
+| kick | 39.4 | 44.1 | 35.9 | 44.6 | 37.5 |
+| ramp | 124.5 (2 runs, longest 131.0) | 125.1 (2 runs, longest 126.4) | 142.9 (2 runs, longest 145.6) | 133.3 (2 runs, longest 141.7) | 98.2 (2 runs, longest 102.9) |
+| supply | 47.2 | 97.1 | 46.0 | 67.9 | 74.3 |
+| thresholds | 28.4 (32 runs, longest 41.6) | 36.5 (2 runs, longest 45.9) | 34.1 (2 runs, longest 39.1) | 28.0 (14 runs, longest 48.5) | 31.2 (2 runs, longest 37.8) |
+| wake | 107.6 | 120.3 | 116.2 | 91.0 | 109.3 |
+| wake_pulses | 115.2 | 92.4 | 98.0 | 113.7 | 100.8 |
+| wake_restart | 68.3 | 82.0 | 70.3 | 89.1 | 86.5 |
 
-The model bench's block decks print no analysis time, and the whole command took 135 to 177 s of wall time a corner in that run. Before the bias layout kept VBN away from VBP, the 1 ms ramp at ff took up to 877 s, and it now takes under 77 s. function and wake still take more than 2 minutes of one core, which is on signoff/pending. `.ci/run` on a clean clone of main at commit 484e502 took 27 min 46 s on eight cores, 478 s of it for the two planted faults of the macro, and at commit 81d2a01, which changed only documents and the model bench's opening comment, 25 min 30 s with the same figures and SIGNOFF PASS on every configuration.
+The model bench's decks print no analysis time; the whole command took 81 to 95 s of one core a corner in `signoff sim` runs with two runs at a time. Under the CI run's load a deck takes up to twice as long as alone. Run alone (`signoff sim ... --samples 0`, two runs at a time on a shared machine) the function and wake decks take 42 to 101 s, except function_dip at ff_hot (180 s) and ff_cross (144 s) and function_dip_slow at ff_cross (114 s), and ramp 62 to 96 s. The decks over 2 minutes are on signoff/pending (bench_cpu_time). `.ci/run` on a clean clone of main at commit ee0474a took 34 min 9 s on eight cores, 1,667 s of it for the macro's rows and 266 s for its two planted faults, and is on signoff/pending (ci_time).
 
 ## Long records
 
