@@ -35,13 +35,13 @@ The coarse reset clears both output latches while VDD is below about 0.94 V (the
 | wake-up | PD low, reference and timer not settled | held | low | low |
 | wake-up done | READY rises | decision | decision | high |
 
-On a slow rise BOD rises with READY and nRST is released when VDD crosses the rising threshold, where BOD falls. In the datasheet run of the ramp bench at tt (core extracted, below) BOD rose at VDD = 0.963 V, 1.35 us before READY, and both stayed high with nRST low until VDD reached 1.481 V. After a droop below the coarse reset the power-up sequence repeats, and nRST is released only with READY.
+On a slow rise BOD rises with READY and nRST is released when VDD crosses the rising threshold, where BOD falls. In the datasheet run of the ramp bench at tt (core extracted, below) READY rose at VDD = 0.963 V and BOD 9 ns after it, and both stayed high with nRST low until VDD reached 1.481 V. After a droop below the coarse reset the power-up sequence repeats, and nRST is released only with READY.
 
 While PD is high, READY and BOD are low and nRST keeps the level it had when PD rose. The park of the comparator's gain stage waits until the reset latch has closed, so a power-down never reaches nRST through the decision path. At the end of a wake-up READY rises and the latches take the decision. If VDD is good nRST stays high (or rises with READY after a power-up in power-down) and BOD stays low. If VDD is below the falling threshold when READY rises, nRST falls and BOD rises. The function bench covers these cases, including droops to 1.25 and 1.15 V in power-down and PD pulses of 0.5 to 10 us during a wake-up.
 
 ![Power-up, droop, brown-out and recovery](plots/powerup.png)
 
-The powerup bench at tt from a signoff sim run for this datasheet, with the current reference, threshold reference, comparator and sense extracted and the coarse reset, timer and output block from their schematic (core extracted). VDD rises to 1.8 V in 100 us, droops to 1.55 V at 400 us, browns out to 1.25 V at 700 us and recovers at 900 us. nRST and READY rose at 129.5 us. nRST fell and BOD rose at 716.8 us (VDD 1.338 V on the 20 us fall), and nRST rose and BOD fell at 912.0 us (VDD 1.578 V on the 20 us rise). The droop to 1.55 V changed nothing.
+The powerup bench at tt from a signoff sim run for this datasheet, with the current reference, threshold reference, comparator and sense extracted and the coarse reset, timer and output block from their schematic (core extracted). VDD rises to 1.8 V in 100 us, droops to 1.55 V at 400 us, browns out to 1.25 V at 700 us and recovers at 900 us. nRST and READY rose at 129.5 us. nRST fell and BOD rose at 715.5 us (VDD 1.374 V on the 20 us fall), and nRST rose and BOD fell at 912.1 us (VDD 1.582 V on the 20 us rise). The droop to 1.55 V changed nothing.
 
 ## Electrical characteristics
 
@@ -129,7 +129,7 @@ On the 1 ms rise READY comes before VDD reaches 90 %, so the startup figure is 0
 
 ![10 us fall](plots/fall_10us.png)
 
-The 10 us fall of the ramp bench at tt, from a copy of the bench's deck run for this datasheet on the netlist of a signoff sim run (core extracted). VSENSE is the tap, VREF the threshold reference, and the comparator trips where they cross. nRST fell at 1.345 V in this run, where the CI run read 1.350 V on its 0.1 us grid.
+The 10 us fall of the ramp bench at tt, from a copy of the bench's deck run for this datasheet on the netlist of a signoff sim run (core extracted). VSENSE is the tap, VREF the threshold reference, and the comparator trips where they cross. nRST fell at 1.393 V in this run, where the CI run read 1.386 V on the same 0.1 us grid.
 
 ## Wake-up
 
