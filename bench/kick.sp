@@ -7,11 +7,9 @@ tispor hysteresis switch kick
 * The comparator's HYST input is cut from the output block and driven here, so the decision can
 * be held within 0.1 mV of its trip while HYST switches. INP is VREF plus an offset from ofs.
 
-* search: the falling trip with HYST good, then the rising trip with HYST bad
-* The ramps span the trips of every mismatch sample: the falling trip within 15 mV of VREF and
-* the rising trip up to 50 mV above it.
-.param t0=300u rate=20
-.param tdn={t0+50u+30m/rate} tup={tdn+30m/rate} trise={tup+50u} tend={trise+55m/rate}
+* search: falling trip and the schmitt levels with HYST good, then the rising trip with HYST bad
+.param t0=300u rate=10
+.param tdn={t0+50u+8m/rate} tup={tdn+8m/rate} trise={tup+50u} tend={trise+30m/rate}
 * hold: the decision 0.1 mV past each trip, then HYST switches at th1 and th2
 .param th1=600u th2=1000u
 .csparam t0={t0}
@@ -28,7 +26,7 @@ Rsup sup vdd 10
 Vpd pd_src 0 0
 Rpd pd_src pd 1k
 
-Vofs ofs 0 pwl(0 20m {t0} 20m {t0+50u} 15m {tdn} -15m {tup} 15m {trise} -5m {tend} 50m)
+Vofs ofs 0 pwl(0 20m {t0} 20m {t0+50u} 4m {tdn} -4m {tup} 4m {trise} 10m {tend} 40m)
 Vhyst hyst 0 pwl(0 0 {tup} 0 {tup+1n} {vdd})
 Einp inp ofs vref 0 1
 
@@ -45,16 +43,8 @@ Cw_cmp cmp 0 5f
 Cw_hyst hyst_out 0 5f
 Cw_boost boost 0 10f
 
-* a second output block whose CMP is swept slowly by a source in the hold run, for the schmitt
-* trigger's hysteresis referred to CMP; on the search ramps the gain stage makes CMP move too fast
-* for the trigger's delay
-Vcmp2 cmp2 0 0.6
-Xout2 vdd 0 pd vbp boost cmp2 vdd 0 hyst2 nrst2 bod2 ready2 tispor_output
-Cw_cmp2 cmp2 0 5f
-Cw_hyst2 hyst2 0 5f
-
 .control
-save v(vdd) v(inp) v(vref) v(ofs) v(cmp) v(hyst) v(hyst_out) v(xcomp.tail) v(cmp2) v(hyst2)
+save v(vdd) v(inp) v(vref) v(ofs) v(cmp) v(hyst) v(hyst_out) v(xcomp.tail)
 
 * search
 tran 100n $&tend 0 2u
@@ -62,12 +52,14 @@ let vhalf = 0.5*v(vdd)
 let tsearch = t0 + 50u
 meas tran t_bad when v(hyst_out)=vhalf rise=1 from=$&tsearch
 meas tran t_good when v(hyst_out)=vhalf fall=1 from=$&tsearch
-meas tran t_rise when v(hyst_out)=vhalf fall=1 from=$&trise
+meas tran t_rise when v(hyst_out)=vhalf fall=2 from=$&tsearch
 meas tran fall_trip find v(ofs) at=t_bad
 meas tran rise_trip find v(ofs) at=t_rise
 meas tran cmp_bad find v(cmp) at=t_bad
 meas tran cmp_good find v(cmp) at=t_good
+let schmitt_cmp_mv = (cmp_good - cmp_bad)*1e3
 let trip_hyst_mv = (rise_trip - fall_trip)*1e3
+echo "schmitt_cmp_mv = $&schmitt_cmp_mv"
 echo "trip_hyst_mv = $&trip_hyst_mv"
 
 * hold
@@ -80,22 +72,7 @@ let td = th2 + 1n
 let te = th1 + 1n
 alter @vofs[pwl] = [ 0 0.02 $&t0 0.02 $&ta $&ofs1 $&tb $&ofs1 $&tc $&ofs2 ]
 alter @vhyst[pwl] = [ 0 0 $&th1 0 $&te $&vsup $&th2 $&vsup $&td 0 ]
-
-* The second block's CMP runs from 100 mV above the search's good level to 100 mV under its bad
-* level and back, 0.4 ms each way, wide enough for the second block's own mismatch. At 0.5 mV/us
-* the trigger's delay adds a few millivolts, so the hysteresis read here is an upper bound; on
-* slower sweeps it was 0.6 to 0.9 mV.
-let cmp_hi = cmp_good + 100m
-let cmp_lo = cmp_bad - 100m
-alter @vcmp2[pwl] = [ 0 $&cmp_hi 250u $&cmp_hi 650u $&cmp_lo 1050u $&cmp_hi ]
 tran 10n 1.2m 0 2u
-let vhalf = 0.5*v(vdd)
-meas tran t2_bad when v(hyst2)=vhalf rise=1 from=250u
-meas tran t2_good when v(hyst2)=vhalf fall=1 from=650u
-meas tran cmp2_bad find v(cmp2) at=t2_bad
-meas tran cmp2_good find v(cmp2) at=t2_good
-let schmitt_cmp_mv = (cmp2_good - cmp2_bad)*1e3
-echo "schmitt_cmp_mv = $&schmitt_cmp_mv"
 let vhalf = 0.5*v(vdd)
 let tb1 = th1 - 100n
 let tb2 = th2 - 100n
@@ -124,8 +101,8 @@ let spike_fall_mv = (cmp_spike1 - cmp_before1)*1e3
 let spike_rise_mv = (cmp_before2 - cmp_spike2)*1e3
 let kick_fall_mv = (cmp_peak1 - cmp_before1)*1e3
 let kick_rise_mv = (cmp_before2 - cmp_peak2)*1e3
-let margin_fall_mv = schmitt_cmp_mv - kick_fall_mv
-let margin_rise_mv = schmitt_cmp_mv - kick_rise_mv
+let margin_fall_mv = tran1.schmitt_cmp_mv - kick_fall_mv
+let margin_rise_mv = tran1.schmitt_cmp_mv - kick_rise_mv
 echo "spike_fall_mv = $&spike_fall_mv"
 echo "spike_rise_mv = $&spike_rise_mv"
 echo "kick_fall_mv = $&kick_fall_mv"

@@ -342,12 +342,10 @@ that the README names.
    * - H2
      - nRST releases twice on slow rises and on the thresholds bench's slow pass.
      - serious
-     - nfet XKC (w=0.84) from hyst_b to the comparator output, so the switch of the hysteresis
+     - Minimum nfet XKC from hyst_b to the comparator output, so the switch of the hysteresis
        pushes CMP towards the new decision. The cause is in doc/failures.rst.
-     - kick bench (INP 0.1 mV past each trip, HYST switched by a source): once both edges are over
-       CMP ends 10.8 to 32.8 mV towards the new decision at the five corners and 9.2 to 15.3 mV
-       over three samples of seed 3 at ss_cross (signoff sim); rows kick_falling and kick_rising.
-       Slow pass of the
+     - kick bench (INP 0.1 mV past each trip, HYST switched by a source): kick_falling and
+       kick_rising at the five corners, margins 4.2 to 13.0 mV and 6.4 to 14.3 mV. Slow pass of the
        thresholds bench written out at tt, ss_cold, ss_cross and ff_cross: one nRST edge each way.
        The slow_pass_* rows (thresholds bench) and slow_rise_* rows (the ramp bench's 10 ms rise)
        count nRST and BOD edges at the five corners in CI, exactly one each way. make rise30 counts

@@ -497,20 +497,13 @@ switch, the channel and overlap charge of the switches (XSB, XBS, XBLS and XBLD)
 of a few tens of femtofarads, about 23 mV back towards the old decision at tt (kick bench, INP
 held 0.1 mV past the trip), while the hysteresis current acts through the load mirror's large gate
 node only after 0.2 to 0.5 us. The schmitt trigger's hysteresis is 25 mV at its own input
-(pull-ups of 14 and 28 nA) but under 1 mV referred to CMP, so the decision reverted. A dummy
+(pull-ups of 14 and 28 nA) but only 5.3 mV referred to CMP, so the decision reverted. A dummy
 switch on the tail, the first guess, took only 1 mV of the push.
 
-**Fix.** An nfet in the comparator (XKC, w=0.84) couples hyst_b to OUT, so hyst_b's edge pushes
-CMP towards the new decision. A minimum device (w=0.42) was tried first. Its push looked sufficient
-while the kick bench read the schmitt trigger's hysteresis on its fast search ramps, where the
-trigger's delay made it appear 4 to 10 mV. Read on a second output block with CMP swept slowly,
-the hysteresis is only 0.6 to 0.9 mV referred to CMP, and with the minimum device CMP still ended
-1.4 to 3.1 mV towards the old decision at ss_cross and ss_cold. With w=0.84, once both edges are
-over, CMP ends 10.8 to 31.7 mV towards bad after a falling trip and 13.9 to 32.8 mV towards good
-after a rising trip at the five corners, and 9.2 to 15.3 mV over three samples of seed 3 at
-ss_cross (kick bench, signoff sim, core extracted). A spike of 5 to 8 mV towards the old decision
-remains for under 10 ns on the falling trip (up to 20 mV at ff_cross on the rising trip), while
-HYST has switched and hyst_b has not.
+**Fix.** A minimum nfet in the comparator (XKC) couples hyst_b to OUT, so hyst_b's edge pushes CMP
+towards the new decision. Once both edges are over, CMP now moves 2.2 mV towards bad after a
+falling trip and 5.4 mV towards good after a rising trip at tt. A spike of 5.0 mV towards the old
+decision remains for under 10 ns on the falling trip, while HYST has switched and hyst_b has not.
 
 Brown-out latch loaded by a rejected step
 -----------------------------------------

@@ -306,9 +306,8 @@ set xin [comp::fet XIN $nfet $x $y2 0.42 0.15 1 top 0]
 comp::hookup $xin {VSS hyst_b} c2 {HYST} c1
 set xmc [comp::fet XMC $nfet [expr {[comp::right $xin] - 0.17}] $y2 0.42 0.15 1 top 0]
 comp::hookup $xmc {VSS OUT} c2 {PD} c1
-set xkc [comp::fet XKC $nfet [expr {[comp::right $xmc] + 1.0}] $y2 0.84 0.15 1 top 0]
+set xkc [comp::fet XKC $nfet [expr {[comp::right $xmc] - 0.17}] $y2 0.42 0.15 1 top 0]
 comp::hookup $xkc {OUT OUT} c2 {hyst_b} c1
-comp::ringtaps VSS $xkc c2 right
 comp::ringtaps VSS $xin c2 left
 
 # third row, gate contacts below: XBD XBN XBR1 XBR2, then the load mirror

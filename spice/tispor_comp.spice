@@ -45,7 +45,7 @@ XBSD VSS INN boost_dump boost_dump sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.
 * fall feed-forward
 * Three quarters of a unit of the boost go to the side that holds reset while the decision is
 * good. They offset the sag of vref, the lag of the capacitive tap and the pair's delay on a
-* fast fall, and at rest they shift the falling threshold by about 3 mV. They are steered to VSS
+* fast fall, and at rest they shift the falling threshold by about 3 mV. It is steered to VSS
 * while bad instead of left open, because an open drain charges to VDD and would dump that
 * charge into the diode node as the decision turns good.
 XBL1 boost_lead BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=1 against the unit's 0.5 gives about a quarter
@@ -70,7 +70,7 @@ XIN hyst_b HYST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * Switching HYST and hyst_b pushes OUT about 20 mV back towards the old decision, four times the
 * schmitt trigger's hysteresis referred to OUT, and a slow ramp then released nRST twice. This
 * gate on hyst_b pushes OUT the other way, towards the new decision.
-XKC OUT hyst_b OUT VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ about 2 ff of gate; the minimum left CMP 1 to 3 mV towards the old decision at the ss corners
+XKC OUT hyst_b OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, about 1 ff of gate
 
 * power-down clamp to bad
 XMC OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, keeps out small

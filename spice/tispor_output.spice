@@ -67,7 +67,7 @@ Xrst_fb_n rst_fb rst_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 Xrst_fb_p rst_fb rst_q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced with n
 Xrst_store_cap rst_store VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, 45 fF at cap low, so 10 fC moves the node by at most 0.22 V
 Xrst_q_cap rst_q VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, to VSS because clear holds rst_q low through power-up
-Xrst_fb_cap rst_fb VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, to VDD because rst_fb is high while rst_q is held low
+Xrst_fb_cap rst_fb VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF
 
 * brown-out latch
 * Same structure with its own enable pair. Clear and the closed enable each

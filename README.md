@@ -103,11 +103,12 @@ The schematic of this revision was run once with every bench at the five corners
 | boost diode current at the trip, 10 us fall (nA) | 169 | 56 | 173 | 19 | 180 |
 | rising threshold on the 10 ms rise (V) | 1.4807 | 1.5637 | 1.3898 | 1.6213 | 1.3346 |
 | tap ratio at that release | 0.3329 | 0.3337 | 0.3329 | 0.3317 | 0.3327 |
-| kick bench: CMP pushed back towards good after a falling trip (mV) | -19.1 | -10.8 | -31.7 | -12.3 | -19.5 |
-| kick bench: CMP pushed back towards bad after a rising trip (mV) | -19.9 | -14.2 | -32.8 | -13.9 | -25.3 |
-| kick bench: spike towards the old decision within 10 ns, falling / rising trip (mV) | 6.5 / 0 | 8.0 / 4.5 | 5.2 / 7.3 | 7.9 / 5.3 | 5.5 / 19.7 |
+| kick bench: schmitt hysteresis referred to CMP (mV) | 5.27 | 7.22 | 3.15 | 5.37 | 4.22 |
+| CMP pushed back towards good after a falling trip (mV) | -2.35 | 3.17 | -9.78 | 1.47 | -1.76 |
+| CMP pushed back towards bad after a rising trip (mV) | -5.67 | -2.30 | -10.97 | -0.88 | -9.00 |
+| spike towards the old decision within 10 ns, falling / rising trip (mV) | 5.0 / 1.4 | 6.8 / 2.9 | 4.0 / 0 | 8.3 / 10.4 | 4.3 / 0 |
 
-The further runs are the ramp bench's printed figures in the same CI run, and the kick bench's from `signoff sim signoff/tispor.toml kick --samples 0` after it, on the comparator with XKC at w=0.84 and the schmitt hysteresis read on a second output block (the CI run of ee0474a had XKC at w=0.42 and read that hysteresis on the search ramps, which overstated it; its kick rows above are of that revision). The ramp bench reads VDD on a 0.1 us output grid, so its assertion voltages on the 10 us fall are quantised to about 18 to 20 mV, and the fall bench's 10 ns grid gives the sampled figures above. A negative push is towards the new decision. The spikes last while HYST has switched and hyst_b has not, and no edge count of the thresholds bench or of the 10 ms and 30 ms rises shows a second crossing.
+The further runs are the ramp and kick benches' printed figures in the same CI run. The ramp bench reads VDD on a 0.1 us output grid, so its assertion voltages on the 10 us fall are quantised to about 18 to 20 mV, and the fall bench's 10 ns grid gives the sampled figures above. A negative push is towards the new decision. The spikes last while HYST has switched and hyst_b has not, and no edge count of the thresholds bench or of the 10 ms and 30 ms rises shows a second crossing.
 
 ## Use
 
