@@ -349,7 +349,8 @@ that the README names.
        thresholds bench written out at tt, ss_cold, ss_cross and ff_cross: one nRST edge each way.
        The slow_pass_* rows (thresholds bench) and slow_rise_* rows (the ramp bench's 10 ms rise)
        count nRST and BOD edges at the five corners in CI, exactly one each way. make rise30 counts
-       them on 30 ms rises (README).
+       them on 30 ms rises (README). The kick margins rest on a reading of the schmitt
+       hysteresis that its delay overstates (signoff/pending, kick_schmitt_reading).
    * - H3
      - The brown-out latch flips with its enable closed on a 10 ms rise at ff_hot.
      - serious
